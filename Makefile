@@ -1,0 +1,31 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := power_stage phase_gen comparator bias_gen divider
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNER ?= tt
+BENCH ?= converter
+PYTHON ?= python3
+
+.PHONY: all netlist bench test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and runs started together want an in-memory undo
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -q -x -n -s --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist $*.sch >/dev/null
+	@test -s $@
+
+bench: netlist
+	signoff sim signoff/gersc.toml $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/gersc.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Gersc converter measurements, production trim and loss model."""

@@ -1,0 +1,141 @@
+"""Waveform measurements of the converter benches."""
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def load_columns(path, required):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    missing = [name for name in required if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from error
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path} has rows of the wrong length")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+    time = columns[header[0]]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path} has a time column that does not rise")
+    columns["time"] = time
+    return columns
+
+
+# EDGES
+
+def crossings(time, value, level, direction):
+    """Times at which value crosses level, rising (+1) or falling (-1), by linear interpolation."""
+    if direction not in (1, -1):
+        raise ValueError("direction is +1 or -1")
+    above = value > level
+    if direction == 1:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# WINDOWED FIGURES
+
+def _window(time, value, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return t, v
+
+
+def integral(time, value, start, stop):
+    t, v = _window(time, value, start, stop)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def mean(time, value, start, stop):
+    return integral(time, value, start, stop) / (stop - start)
+
+
+def peak_to_peak(time, value, start, stop):
+    _, v = _window(time, value, start, stop)
+    return float(v.max() - v.min())
+
+
+def burst_window(starts, earliest, length):
+    """First burst start at or after earliest, and the last one at least length later."""
+    starts = np.asarray(starts)
+    first = starts[starts >= earliest]
+    if first.size == 0:
+        raise MeasureError(f"no burst starts after {earliest:.3e} s")
+    later = first[first >= first[0] + length]
+    if later.size == 0:
+        raise MeasureError(f"the bursts after {first[0]:.3e} s span less than {length:.3e} s")
+    return float(first[0]), float(later[-1])
+
+
+def efficiency(columns, start, stop, cfly):
+    """Energy out of the VOUT pin, plus the change stored on CFLY, over the energy from VIN."""
+    needed = ["v(vout)", "i(vpin)", "v(vin)", "i(vin)", "v(xdut.xpower.ct)", "v(xdut.xpower.cb)"]
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise MeasureError(f"efficiency needs {', '.join(missing)}")
+    time = columns["time"]
+    delivered = integral(time, columns["v(vout)"] * columns["i(vpin)"], start, stop)
+
+    # ngspice counts a source's current from its plus node through the source, so a supply reads negative
+    drawn = -integral(time, columns["v(vin)"] * columns["i(vin)"], start, stop)
+    if drawn <= 0:
+        raise MeasureError("no energy was drawn from VIN in the window")
+    fly = columns["v(xdut.xpower.ct)"] - columns["v(xdut.xpower.cb)"]
+    stored = 0.5 * cfly * (np.interp(stop, time, fly) ** 2 - np.interp(start, time, fly) ** 2)
+    return 100.0 * (delivered + stored) / drawn
+
+
+def bursts_per_call(time, comp, g2, threshold, grace=50e-9):
+    """Bursts (G2 rising) in each call, from COMP rising to COMP falling plus grace."""
+    rises = crossings(time, comp, threshold, 1)
+    falls = crossings(time, comp, threshold, -1)
+    bursts = crossings(time, g2, threshold, 1)
+    counts = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size == 0:
+            break
+        counts.append(int(np.count_nonzero((bursts > rise) & (bursts <= after[0] + grace))))
+    return counts
+
+
+def settle_time(time, value, final, tolerance):
+    """Time after which value stays within tolerance (a fraction) of final."""
+    outside = np.abs(value - final) > tolerance * abs(final)
+    if not outside.any():
+        return float(time[0])
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(time) - 1:
+        raise MeasureError("the output never settles within the run")
+    return float(time[last + 1])
+
+
+def finite(value, name):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    return value
