@@ -11,6 +11,10 @@ all: netlist
 
 netlist: $(NETLISTS)
 
+# Every schematic is typed out by its script in tools/, and make keeps the two in step.
+xschem/%.sch: tools/%_sch.py
+	$(PYTHON) $< $@
+
 # xschem needs its own folder in HOME, and runs started together want an in-memory undo
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

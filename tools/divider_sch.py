@@ -121,4 +121,5 @@ capacitor("CB", "cap_cmim", 150, y, "FB", "VSS", "model=cap_cmim w=30e-6 l=30e-6
 capacitor("CP1", "cap_cpara", 300, y, "FB", "VSS", "model=cparasitic C=8f", "FB wire and tree")
 capacitor("CP2", "cap_cpara", 450, y, "VOUT", "VSS", "model=cparasitic C=12f", "bottom plate of CT")
 
-sys.stdout.write("\n".join(lines) + "\n")
+with open(sys.argv[1], "w") as handle:
+    handle.write("\n".join(lines) + "\n")

@@ -1,0 +1,98 @@
+Design review of the plan
+=========================
+
+The plan was reviewed twice by reading and hand calculation, before any simulation. Each finding below
+names the case that failed on paper, the fix that the design carries, and the bench or test that now
+shows the case. A finding is closed only where its bench runs in CI; the rest are listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Slow corner, 3.3 V, 10 uA. Half of each burst lands after phase 1, so the comparator had about
+       120 ns to release and three bursts per call pushed the ripple to about 54 mV.
+     - serious
+     - Phase 1 is ended by a timer after about 100 ns, the first stage of the comparator has a clamped
+       swing and the output stage is regenerative. Release is budgeted at 250 ns at the slow corner.
+     - ``comparator_release`` (row ``release``) and ``converter`` printing ``ripple_mv`` and
+       ``bursts_max`` at every corner.
+   * - R2
+     - A current-limited comparator output with 100 ns edges makes the latch input crowbar for about
+       1 pC per edge, and efficiency falls to about 51% at tt.
+     - serious
+     - Regenerative comparator output, and every gate on a slow edge is current-starved from PBIAS.
+     - ``phases`` prints ``q_burst_pc`` (drive and crowbar per burst), ``converter`` prints ``eff_pct``.
+   * - R3
+     - Efficiency taken from the load's energy between two burst starts is wrong by up to 4 points.
+     - serious
+     - Efficiency is the energy at the macro's VOUT pin, decoupling included, over the energy from VIN,
+       in a window of at least 40 us between two burst starts, with the change on CFLY added.
+     - ``tests/test_measure.py``: a known answer, two windows with unequal ends agreeing within
+       0.5 point, and the CFLY term.
+   * - R4
+     - The 10 Mohm string carries about 0.3 pF of its own, so FB lagged a VOUT step by several hundred
+       ns, and 0.1 pF on FB let the comparator's kickback move it by 7 mV.
+     - serious
+     - 1.6 pF from VOUT to FB and 1.35 pF from FB to VSS, in the ratio of the string.
+     - ``divider_step`` at codes 0, 8 and 15 (row ``divider_settling``).
+   * - R5
+     - Trimmed at 3.0 V and 10 uA alone, the mean at 3.3 V and 1 uA sat 10 to 12 mV away and the
+       error reached about 21.5 mV.
+     - serious
+     - The trim measures at 1 uA and at 10 uA and aims at the mean of the two.
+     - ``trim`` at every corner and mismatch sample.
+   * - R6
+     - With no load a burst comes every 200 us, so a 20 us average reads idle current 12% low or
+       falsely high.
+     - serious
+     - ``noload`` averages between burst starts over at least two whole periods.
+     - ``noload`` at tt, 450 us.
+   * - R7
+     - PBIAS at 25 nA is kicked by about 36 mV through the gate-drain capacitance of its consumers.
+     - minor
+     - PBIAS is decoupled to VIN and NCAS to VSS by at least 1 pF each.
+     - ``bias_startup`` and ``comparator_release`` with the decoupling in place.
+   * - R8
+     - S1 closing before S2 lifts CB to VIN - VOUT and costs about 0.7 point.
+     - minor
+     - S2 closes before S1.
+     - ``phases`` (rows ``s2_before_s1`` and ``s4_before_s3``).
+   * - R9
+     - At 1 uA and 2.7 V the static current alone holds efficiency near 33 to 40%.
+     - minor (stretch)
+     - None yet. Boosting the comparator's bias only around each burst is the path to the row.
+     - ``converter`` at tt, 2.7 V, 1 uA (row ``efficiency_light``).
+   * - R10
+     - A divider of about 400 unit resistors makes every extracted bench about 2.2 times slower.
+     - minor
+     - Long units for the fixed parts of the string, short ones only at the taps (33 resistors).
+     - Not run yet, because the core is not drawn.
+   * - C1
+     - Start-up at 3.3 V. On the return to phase 2 S3 discharges CT into an empty output through S4,
+       and CB falls below VSS by the drop on S4.
+     - serious
+     - S4 is four times the width of S3 (12 um against 3 um).
+     - ``startup`` prints ``cb_min_v`` at every corner (row ``cb_floor``, at least -0.3 V).
+   * - C2
+     - Trim and verification at one temperature hide the drift after trim.
+     - serious
+     - The trim always measures at 3.0 V and 27 C, and verifies the same sample at the corner's
+       temperature, at 0 and at 70 C for typical.
+     - ``trim`` at every corner and sample.
+   * - C3
+     - At the slow corner 17 nA charges 1 pF of rail decoupling in about 35 us, far beyond the 10 us
+       budget for the bias.
+     - serious
+     - A start-up path precharges PBIAS and NCAS and then turns off.
+     - ``bias_startup`` measures the tail consumer's current and NCAS, for a 10 us and a 1 ms ramp.
+   * - C4
+     - The phase generator had no PBIAS port, so its timer sense gate could not be current-starved.
+     - serious
+     - PBIAS is a port of ``phase_gen`` and feeds its timer and current-starved gates.
+     - ``phases`` prints ``q_burst_pc``.

@@ -1,0 +1,36 @@
+"""CPU time of each bench in a signoff run, from the analysis times that ngspice prints."""
+import pathlib
+import re
+import sys
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def bench_times(root):
+    """Seconds of analysis and count of ngspice runs for each bench below root."""
+    times = {}
+    for log in sorted(pathlib.Path(root).glob("*/spec/*/*/*.log")):
+        bench = log.parts[-3]
+        seconds = [float(value) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
+        total, runs = times.get(bench, (0.0, 0))
+        times[bench] = (total + sum(seconds), runs + len(seconds))
+    return times
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m gersc.cputime BUILD_SIGNOFF_FOLDER", file=sys.stderr)
+        return 2
+    times = bench_times(argv[0])
+    if not any(runs for _, runs in times.values()):
+        print(f"cputime: no ngspice analysis time found below {argv[0]}", file=sys.stderr)
+        return 1
+    print(f"{'bench':24s} {'runs':>5s} {'CPU s':>9s}")
+    for bench, (total, runs) in sorted(times.items()):
+        print(f"{bench:24s} {runs:5d} {total:9.1f}")
+    print(f"{'all':24s} {sum(r for _, r in times.values()):5d} {sum(t for t, _ in times.values()):9.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,159 @@
+"""Production trim of the output: measure at mid-code, program, verify, then check over supply and load."""
+import os
+import subprocess
+import sys
+
+from gersc.measure import MeasureError, burst_window, crossings, load_columns, mean
+
+TARGET = 1.100           # V
+STEP = 0.005             # V per code
+MID_CODE = 8
+CODES = 16
+TOLERANCE = 0.004        # V, verified error that passes without a second insertion
+TRIM_VDD = 3.0
+TRIM_TEMP = 27
+TRIM_LOADS = (1e-6, 10e-6)
+CHECK_VDD = (2.7, 3.3)
+CHECK_TEMPS = {"tt": (27,), "slow": (0,), "fast": (70,)}
+SETTLE = 4e-6            # catch-up bursts from the initial 1.05 V
+CFLY = 10e-12
+
+DECK = """Gersc trim run {name}
+.include {header}
+.include {netlist}
+.include {root}/spice/gersc.spice
+.include {root}/benches/fixture.spi
+.temp {temp}
+.param vdd={vdd}
+.param iload={iload}
+.param code={code}
+.param vstart=0
+.ic v(xdut.fb)=0.573 v(vout)=1.05 v(vpin)=1.05 v(xdut.xpower.ct)=1.05 v(xdut.xpower.cb)=0
+.tran 5n {stop}
+.control
+save v(vout) v(vin) v(xdut.g2)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {name}.dat v(vout) v(vin) v(xdut.g2)
+rusage time
+.endc
+.end
+"""
+
+
+def code_for(mean_output, code, step=STEP):
+    """Code that moves the mean output to the target, within the trim's reach."""
+    return max(0, min(CODES - 1, code + round((TARGET - mean_output) / step)))
+
+
+def worst(errors):
+    """The error of largest magnitude, keeping its sign."""
+    if not errors:
+        raise MeasureError("no verification error was measured")
+    return max(errors, key=abs)
+
+
+def call_starts(starts, gap=0.75e-6):
+    """First burst of each call: bursts on neighbouring clock edges belong to one call."""
+    calls = [start for index, start in enumerate(starts) if index == 0 or start - starts[index - 1] > gap]
+    return calls
+
+
+def burst_period(vdd, iload):
+    """Expected time between calls, from the charge that one burst delivers."""
+    return 2 * CFLY * (vdd - 2 * TARGET) / iload
+
+
+def burst_mean(path, length):
+    columns = load_columns(path, ["v(vout)", "v(vin)", "v(xdut.g2)"])
+    time = columns["time"]
+    threshold = 0.5 * float(columns["v(vin)"].max())
+    starts = call_starts(list(crossings(time, columns["v(xdut.g2)"], threshold, 1)))
+    start, stop = burst_window(starts, SETTLE, length)
+    return mean(time, columns["v(vout)"], start, stop)
+
+
+class Tester:
+    """Runs one transient of the whole converter for each measurement, with this sample's mismatch."""
+
+    def __init__(self, folder, header, netlist, root, ngspice="ngspice"):
+        self.folder, self.header, self.netlist, self.root = folder, header, netlist, root
+        self.ngspice = ngspice
+        self.runs = 0
+
+    def measure(self, vdd, temp, iload, code):
+        self.runs += 1
+        name = f"trim{self.runs:02d}"
+
+        # The window spans whole calls, at least 10 us of them at heavy load.
+        period = burst_period(vdd, iload)
+        length = max(0.8 * period, min(10e-6, 6 * period))
+        stop = SETTLE + length + 1.5 * period + 1e-6
+        deck = DECK.format(name=name, header=self.header, netlist=self.netlist, root=self.root, temp=temp,
+                           vdd=vdd, iload=iload, code=code, stop=f"{stop:.3e}")
+        path = os.path.join(self.folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        result = subprocess.run([self.ngspice, "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=self.folder,
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
+        return burst_mean(os.path.join(self.folder, f"{name}.dat"), length)
+
+
+def production_trim(tester):
+    """Returns the programmed code and the insertions used (3 when two were not enough)."""
+
+    def mean_at(code):
+        means = [tester.measure(TRIM_VDD, TRIM_TEMP, iload, code) for iload in TRIM_LOADS]
+        return sum(means) / len(means)
+
+    # FIRST INSERTION
+    middle = mean_at(MID_CODE)
+    code = code_for(middle, MID_CODE)
+    verified = mean_at(code)
+    if abs(verified - TARGET) <= TOLERANCE:
+        return code, 1
+
+    # SECOND INSERTION
+    # The step is taken from the two codes already measured, because a step far from 5 mV is what
+    # most often leaves the first code outside the tolerance.
+    step = (verified - middle) / (code - MID_CODE) if code != MID_CODE else STEP
+    if step <= 0.2 * STEP:
+        step = STEP
+    code = code_for(verified, code, step)
+    verified = mean_at(code)
+    return code, 2 if abs(verified - TARGET) <= TOLERANCE else 3
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    if corner not in CHECK_TEMPS:
+        print(f"trim: no check temperatures for the corner {corner}", file=sys.stderr)
+        return 2
+    tester = Tester(folder, header, netlist, os.getcwd())
+    try:
+        code, insertions = production_trim(tester)
+        errors = [tester.measure(vdd, temp, iload, code) - TARGET
+                  for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD for iload in TRIM_LOADS]
+        error = worst(errors)
+    except MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"insertions = {insertions}")
+    print(f"error_mv = {1e3 * error:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

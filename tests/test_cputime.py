@@ -1,0 +1,22 @@
+from gersc import cputime
+
+
+def _log(root, bench, corner, text):
+    folder = root / "gersc" / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_sums_each_bench(tmp_path):
+    _log(tmp_path, "converter", "tt", "x\nTotal analysis time (seconds) = 12.5\n")
+    _log(tmp_path, "converter", "slow", "Total analysis time (seconds) = 7.5\n")
+    _log(tmp_path, "noload", "tt", "Total analysis time (seconds) = 3\n")
+    times = cputime.bench_times(tmp_path)
+    assert times["converter"] == (20.0, 2)
+    assert times["noload"] == (3.0, 1)
+
+
+def test_no_timing_fails(tmp_path, capsys):
+    _log(tmp_path, "converter", "tt", "Total analysis time (seconds) = \n")
+    assert cputime.main([str(tmp_path)]) == 1
+    assert cputime.main([str(tmp_path / "missing")]) == 1

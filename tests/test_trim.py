@@ -1,0 +1,69 @@
+import pytest
+
+from gersc import trim
+from gersc.measure import MeasureError
+
+
+class FakeTester:
+    """A converter whose mean output moves by step_mv a code, from offset_mv at mid-code."""
+
+    def __init__(self, offset_mv, step_mv=5.0):
+        self.offset, self.step = offset_mv * 1e-3, step_mv * 1e-3
+        self.runs = 0
+
+    def measure(self, vdd, temp, iload, code):
+        self.runs += 1
+        return trim.TARGET + self.offset + (code - trim.MID_CODE) * self.step
+
+
+def test_code_moves_against_the_error():
+    assert trim.code_for(1.120, 8) == 4
+    assert trim.code_for(1.080, 8) == 12
+    assert trim.code_for(1.100, 8) == 8
+
+
+def test_code_stays_within_reach():
+    assert trim.code_for(1.300, 8) == 0
+    assert trim.code_for(0.900, 8) == 15
+
+
+def test_one_insertion_for_a_known_offset():
+    tester = FakeTester(offset_mv=17)
+    code, insertions = trim.production_trim(tester)
+    assert (code, insertions) == (5, 1)
+    assert tester.runs == 4
+
+
+def test_second_insertion_when_the_step_is_twice_as_large():
+    code, insertions = trim.production_trim(FakeTester(offset_mv=20, step_mv=10))
+    assert insertions == 2
+    assert code == 6
+
+
+def test_out_of_reach_reports_three_insertions():
+    assert trim.production_trim(FakeTester(offset_mv=80))[1] == 3
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert trim.worst([3e-3, -7e-3, 5e-3]) == -7e-3
+    assert trim.worst([-7e-3, 3e-3, 5e-3]) == -7e-3
+    assert trim.worst([7e-3, -3e-3]) == 7e-3
+    assert trim.worst([-3e-3, 7e-3]) == 7e-3
+    with pytest.raises(MeasureError):
+        trim.worst([])
+
+
+def test_call_starts_groups_neighbouring_edges():
+    starts = [1.1e-6, 1.6e-6, 2.1e-6, 5.1e-6, 9.6e-6, 10.1e-6]
+    assert trim.call_starts(starts) == [1.1e-6, 5.1e-6, 9.6e-6]
+
+
+def test_burst_period_known_answer():
+    assert trim.burst_period(3.0, 10e-6) == pytest.approx(1.6e-6)
+    assert trim.burst_period(3.3, 1e-6) == pytest.approx(22e-6)
+
+
+def test_main_without_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main() == 2

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Write xschem/comparator.sch from its device list."""
+import sys, json
+# device: (kind, name, pins, params, comment, label)
+PINOFF = {
+ 'nmos': {'D':(20,-30),'G':(-20,0),'S':(20,30),'B':(20,0)},
+ 'pmos': {'S':(20,-30),'G':(-20,0),'D':(20,30),'B':(20,0)},
+ 'cpara': {'P':(0,-30),'M':(0,30)},
+ 'cmim': {'P':(0,-30),'M':(0,30)},
+}
+SYM = {'nmos':'sg13g2_pr/sg13_hv_nmos.sym','pmos':'sg13g2_pr/sg13_hv_pmos.sym',
+       'cpara':'sg13g2_pr/cap_cpara.sym','cmim':'sg13g2_pr/cap_cmim.sym'}
+def emit(ports, groups, out):
+    L = ['v {xschem version=3.4.5 file_version=1.2 generator="tools/comparator_sch.py, do not edit"}','G {}','K {}','V {}','S {}','E {}']
+    y = -200
+    for i,(kind,lab) in enumerate(ports):
+        L.append('C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}' % (kind, y+30*i, i+1, lab))
+    nl = [0]
+    def lab(x,y,net):
+        nl[0]+=1
+        L.append('C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}' % (x,y,nl[0],net))
+    gy = 0
+    for title, devs in groups:
+        L.append('T {%s} -20 %d 0 0 0.3 0.3 {}' % (title, gy-100))
+        x = 0
+        for d in devs:
+            kind, name, pins, params, comment = d
+            attr = 'name=%s %s' % (name, params)
+            if kind=='nmos': attr += ' model=sg13_hv_nmos spiceprefix=X'
+            if kind=='pmos': attr += ' model=sg13_hv_pmos spiceprefix=X'
+            if kind=='cpara': attr += ' model=cparasitic spiceprefix=X'
+            if kind=='cmim': attr += ' model=cap_cmim spiceprefix=X'
+            if comment: attr += '\ncomment="%s"' % comment
+            L.append('C {%s} %d %d 0 0 {%s}' % (SYM[kind], x, gy, attr))
+            for p,(dx,dy) in PINOFF[kind].items():
+                lab(x+dx, gy+dy, pins[p])
+            x += 200
+        gy += 250
+    open(out,'w').write('\n'.join(L)+'\n')
+
+N='nmos'; P='pmos'; C='cpara'
+def n(name,d,g,s,w,l,ng=1,c='',b='VSS'): return (N,name,{'D':d,'G':g,'S':s,'B':b},'l=%s w=%s ng=%d m=1'%(l,w,ng),c)
+def p(name,s,g,d,w,l,ng=1,c='',b='VIN'): return (P,name,{'S':s,'G':g,'D':d,'B':b},'l=%s w=%s ng=%d m=1'%(l,w,ng),c)
+def cp(name,a,b,val,c=''): return (C,name,{'P':a,'M':b},'C=%s'%val,c)
+ports=[('iopin','VIN'),('iopin','VSS'),('ipin','VREF'),('ipin','FB'),('ipin','PBIAS'),('ipin','NCAS'),('opin','COMP')]
+g=[]
+g.append(('FIRST STAGE',[
+ p('M1','VIN','PBIAS','TAIL','8u','4u',2,'8 IB, sets the slew of X'),
+ p('M2','TAIL','VREF','X','4u','2u',1,'input pair, 2 um long for matching',b='TAIL'),
+ p('M3','TAIL','FB','D','4u','2u',1,'input pair, 2 um long for matching',b='TAIL'),
+ n('M4','D','NCAS','D1','2u','2u',1,'4 IB at the density of the NCAS master'),
+ n('M5','X','NCAS','X1','2u','2u',1,'4 IB at the density of the NCAS master'),
+ n('M6','D1','D','VSS','4u','4u',1,'mirror at 4 IB, long for matching'),
+ n('M7','X1','D','VSS','4u','4u',1,'mirror at 4 IB, long for matching'),
+]))
+g.append(('CLAMP OF X',[
+ p('M8','VIN','PBIAS','CLH','1u','4u',1,'IB for the clamp reference'),
+ n('M9','CLH','CLH','CLM','1u','4u',1,'puts CLH one follower VGS above CLM'),
+ n('M10','CLM','CLM','VSS','1u','4u',1,'same density as M6, so CLM tracks D'),
+ n('M11','VIN','CLH','X','0.15u','5u',1,'low clamp, IB/8 at balance, small gate to keep X light'),
+ n('M12','X','X','VSS','0.15u','5u',1,'high clamp, IB/8 at balance, small gate to keep X light'),
+]))
+g.append(('SECOND STAGE',[
+ n('M13','Y','X','VSS','1u','1u',1,'4 IB at balance against M14, short to keep X light'),
+ p('M14','VIN','PBIAS','Y','2u','2u',1,'4 IB load'),
+ n('M15','Y','VREF','VSS','0.5u','20u',1,'below 1 nA, pulls Y low while the bias is off'),
+]))
+g.append(('OUTPUT STAGE',[
+ p('M16','VIN','Y','Z','0.5u','0.5u',1,'turns on about 0.7 V below VIN'),
+ n('M17','Z','Y','Z1','0.3u','0.6u',1,'minimum gate on Y'),
+ n('M18','Z1','CLM','VSS','2u','2u',1,'4 IB limit on the fall of Z'),
+ p('M19','VIN','Z','W1','0.15u','2u',1,'weak, Z has slow edges'),
+ n('M20','W1','Z','VSS','0.15u','2u',1,'weak, Z has slow edges'),
+ p('M21','VIN','W1','W2','0.3u','0.5u',1,'taper'),
+ n('M22','W2','W1','VSS','0.15u','0.6u',1,'taper'),
+ p('M23','VIN','W2','COMP','2u','0.5u',1,'latch input plus 10 fF in under 1 ns'),
+ n('M24','COMP','W2','VSS','1u','0.6u',1,'latch input plus 10 fF in under 1 ns'),
+]))
+g.append(('WIRE LOADS',[
+ cp('C1','X','VSS','2f','wire estimate'), cp('C2','Y','VSS','2f','wire estimate'), cp('C3','Z','VSS','2f','wire estimate'),
+]))
+emit(ports,g,sys.argv[1])
