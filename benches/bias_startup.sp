@@ -1,4 +1,4 @@
-* bias_gen start-up on a VIN ramp, loaded by stand-ins for the comparator and phase generator
+* bias_gen start-up on a VIN ramp, loaded by the comparator and the phase generator
 
 .param settle=80e-6
 .param tstop={ramp+settle}
@@ -12,25 +12,23 @@ vload vload 0 pwl(0 0 {ramp} {vdd})
 
 xdut vin 0 pbias ncas bias_gen
 
-* PBIAS CONSUMERS
-* Tail of 4 IB into a diode, current read on vtail
-xtail tail_d pbias vload vload sg13_hv_pmos w=4u l=4u ng=1
+* CONSUMERS
+* The comparator and the phase generator load both rails, as in the converter.
+vref_src vref_src 0 0.6
+rref vref_src vref 10k
+vfb fb 0 pwl(0 0 {ramp} 0.59)
+xcomparator vload 0 vref fb pbias ncas comp comparator
+vclk clk_src 0 0
+rclk clk_src clk 1k
+xphase vload 0 clk comp pbias g1b g2 g3 g4 phase_gen
+xpower vload 0 vout g1b g2 g3 g4 power_stage
+cout vout 0 1n
+
+* TAIL PROBE
+* A copy of the comparator's 8 IB tail into a diode, so its current can be read on vtail.
+xtail tail_d pbias vload vload sg13_hv_pmos w=8u l=4u ng=2
 vtail tail_d tail_n 0
 xtail_diode tail_n tail_n 0 0 sg13_hv_nmos w=4u l=4u ng=1
-
-* 8 IB more whose drains swing rail to rail while VIN ramps
-xswing swing_d pbias vload vload sg13_hv_pmos w=8u l=4u ng=1
-xswing_n swing_d swing_g 0 0 sg13_hv_nmos w=4u l=0.6u ng=1
-vclock clock 0 pulse(0 1 0 50n 50n 2.45u 5u)
-bswing_g swing_g 0 v = v(clock) * v(vload) * (time < {ramp})
-xswing_c swing_d 0 cparasitic C=20f
-
-* NCAS CONSUMERS
-* Two cascodes over mirror loads, each carrying 2 IB from the tail diode
-xload1 cas1 tail_n 0 0 sg13_hv_nmos w=2u l=4u ng=1
-xcas1 vload ncas cas1 0 sg13_hv_nmos w=2u l=4u ng=1
-xload2 cas2 tail_n 0 0 sg13_hv_nmos w=2u l=4u ng=1
-xcas2 vload ncas cas2 0 sg13_hv_nmos w=2u l=4u ng=1
 
 * WIRE ESTIMATES
 xwire_p pbias 0 cparasitic C=10f
@@ -39,7 +37,7 @@ xwire_n ncas 0 cparasitic C=10f
 .tran 10n {tstop} 0 100n
 
 .control
-save i(vgen) i(vtail) v(ncas) v(cas1)
+save i(vgen) i(vtail) v(ncas) v(xcomparator.d1)
 run
 
 * FINAL VALUES
@@ -55,7 +53,7 @@ let t_avg = tstop - 2e-6
 meas tran itail_end avg i(vtail) from=$&t_avg to=$&t_end
 meas tran ncas_end avg v(ncas) from=$&t_avg to=$&t_end
 meas tran ignd_end avg i(vgen) from=$&t_avg to=$&t_end
-meas tran cas_end avg v(cas1) from=$&t_avg to=$&t_end
+meas tran cas_end avg v(xcomparator.d1) from=$&t_avg to=$&t_end
 
 * SETTLING
 if itail_end > 0 & ncas_end > 0
@@ -66,7 +64,8 @@ if itail_end > 0 & ncas_end > 0
 end
 
 * FIGURES
-if t_i > 0 & t_n > 0
+* A generator that never started settles too, at zero, so it gets no start-up time.
+if t_i > 0 & t_n > 0 & itail_end > 40n
   let t_start = (max(t_i, t_n) - ramp) * 1e6
   if t_start < 0
     let t_start = 0
@@ -74,7 +73,7 @@ if t_i > 0 & t_n > 0
   echo "t_start_us = $&t_start"
 end
 if itail_end > 0
-  let ib_na = itail_end / 4 * 1e9
+  let ib_na = itail_end / 8 * 1e9
   echo "ib_na = $&ib_na"
 end
 if ncas_end > 0
@@ -88,6 +87,7 @@ if cas_end > 0
   let floor_mv = cas_end * 1e3
   echo "floor_mv = $&floor_mv"
 end
+rusage time
 .endc
 
 .end

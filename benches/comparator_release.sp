@@ -91,5 +91,6 @@ if iq_high > 0
   let iq_high_na = iq_high * 1e9
   echo "iq_high_na = $&iq_high_na"
 end
+rusage time
 .endc
 .end

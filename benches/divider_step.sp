@@ -44,5 +44,6 @@ foreach c 0 8 15
   end
 end
 echo "t95_ns = $&worst"
+rusage time
 .endc
 .end

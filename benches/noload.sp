@@ -4,18 +4,19 @@ Gersc whole converter with no load
 
 .param iload=0
 .param code=8
-.param vstart=0
+.param vstart=1
 
 * Start just below the threshold, so the first burst comes at once and the run holds two whole periods.
-.ic v(vout)=1.09 v(vpin)=1.09 v(xdut.xpower.ct)=1.09 v(xdut.xpower.cb)=0
+* The rails of the bias generator start near their levels, so the operating point is the running one.
+.ic v(xdut.pbias)={vdd-0.72} v(xdut.ncas)=0.78 v(xdut.fb)=0.595 v(vout)=1.09 v(vpin)=1.09 v(xdut.xpower.ct)=1.09 v(xdut.xpower.cb)=0
 
-.tran 5n 450u uic
+.tran 5n 450u
 .control
 save v(vin) i(vin) v(xdut.g2)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 wrdata noload.dat v(vin) i(vin) v(xdut.g2)
 rusage time
 .endc

@@ -118,6 +118,7 @@ echo "q_comp_pc = $&q_comp_pc"
 let istatic_na = -i_static * 1e9
 echo "iq_na = $&iq_na"
 echo "istatic_na = $&istatic_na"
+rusage time
 .endc
 
 .end

@@ -15,7 +15,7 @@ save v(vout) v(xdut.xpower.cb)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 wrdata startup.dat v(vout) v(xdut.xpower.cb)
 rusage time
 .endc

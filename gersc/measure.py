@@ -31,11 +31,14 @@ def load_columns(path, required):
         raise MeasureError(f"{path} has rows of the wrong length")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path} has a time column that goes back")
+
+    # ngspice repeats a time point at some breakpoints, and the copy adds nothing to an integral
+    table = table[np.concatenate((step > 0, [True]))]
     columns = {name: table[:, index] for index, name in enumerate(header)}
-    time = columns[header[0]]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path} has a time column that does not rise")
-    columns["time"] = time
+    columns["time"] = columns[header[0]]
     return columns
 
 

@@ -27,15 +27,15 @@ DECK = """Gersc trim run {name}
 .param vdd={vdd}
 .param iload={iload}
 .param code={code}
-.param vstart=0
-.ic v(xdut.fb)=0.573 v(vout)=1.05 v(vpin)=1.05 v(xdut.xpower.ct)=1.05 v(xdut.xpower.cb)=0
+.param vstart=1
+.ic v(xdut.pbias)={{vdd-0.72}} v(xdut.ncas)=0.78 v(xdut.fb)=0.573 v(vout)=1.05 v(vpin)=1.05 v(xdut.xpower.ct)=1.05 v(xdut.xpower.cb)=0
 .tran 5n {stop}
 .control
 save v(vout) v(vin) v(xdut.g2)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 wrdata {name}.dat v(vout) v(vin) v(xdut.g2)
 rusage time
 .endc

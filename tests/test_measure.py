@@ -190,3 +190,16 @@ def test_post_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["converter"]) == 1
     assert post.main(["nonsense"]) == 2
+
+
+def test_time_that_goes_back_fails():
+    with pytest.raises(MeasureError):
+        measure.load_columns(f"{CASES}/time_goes_back.dat", ["v(vout)"])
+
+
+def test_repeated_time_point_is_dropped(tmp_path):
+    path = tmp_path / "repeat.dat"
+    path.write_text("time v(vout)\n0 1.0\n1e-6 1.0\n1e-6 2.0\n2e-6 2.0\n")
+    columns = measure.load_columns(str(path), ["v(vout)"])
+    assert list(columns["time"]) == [0, 1e-6, 2e-6]
+    assert measure.integral(columns["time"], columns["v(vout)"], 0, 2e-6) == pytest.approx(3.5e-6)
