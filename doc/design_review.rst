@@ -72,7 +72,7 @@ shows the case. A finding is closed only where its bench runs in CI; the rest ar
      - A divider of about 400 unit resistors makes every extracted bench about 2.2 times slower.
      - minor
      - Long units for the fixed parts of the string, short ones only at the taps (33 resistors).
-     - Not run yet, because the core is not drawn.
+     - Not run yet, because the core is not drawn. The schematic string already has 33 resistors.
    * - C1
      - Start-up at 3.3 V. On the return to phase 2 S3 discharges CT into an empty output through S4,
        and CB falls below VSS by the drop on S4.
@@ -82,8 +82,9 @@ shows the case. A finding is closed only where its bench runs in CI; the rest ar
    * - C2
      - Trim and verification at one temperature hide the drift after trim.
      - serious
-     - The trim always measures at 3.0 V and 27 C, and verifies the same sample at the corner's
-       temperature, at 0 and at 70 C for typical.
+     - The trim always measures at 3.0 V and 27 C, and then checks the same sample at 2.7 and 3.3 V,
+       1 and 10 uA, at the corner's temperature (0 C slow, 70 C fast), so drift after trim is in the
+       slow and fast figures. At the typical corner the check runs at 27 C.
      - ``trim`` at every corner and sample.
    * - C3
      - At the slow corner 17 nA charges 1 pF of rail decoupling in about 35 us, far beyond the 10 us

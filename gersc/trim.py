@@ -90,7 +90,7 @@ class Tester:
         # The window spans whole calls, at least 10 us of them at heavy load.
         period = burst_period(vdd, iload)
         length = max(0.8 * period, min(10e-6, 6 * period))
-        stop = SETTLE + length + 1.5 * period + 1e-6
+        stop = SETTLE + length + 2.5 * period + 1e-6
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist, root=self.root, temp=temp,
                            vdd=vdd, iload=iload, code=code, stop=f"{stop:.3e}")
         path = os.path.join(self.folder, f"{name}.sp")

@@ -54,7 +54,7 @@ def nor3(a, b, c, y, wn=NW, wp=PW, ln=NL, lp=PL, cp=None):
     nmos(y, a, 'VSS', wn, ln); nmos(y, b, 'VSS', wn, ln); nmos(y, c, 'VSS', wn, ln)
 
 P = dict(
- k_sink=4, ns_w=0.6, nd_w=0.3, n_l=2, ct_w=2.7, k_x=2, k_y=2,
+ k_sink=4, ns_w=0.6, nd_w=0.3, n_l=2, ct_w=2.7, k_x=4, k_y=2,
  diode=1, g4_wn=0.4, g2_wn=0.3, nand_ln=1.2, nor_lp=3, inv_ln=1.5,
 )
 for a in sys.argv[2:]:
@@ -99,14 +99,15 @@ if P['diode']:
     pmos('VSS', 'VSS', 'TS', PW, PL, b='TS', c='one Vtp under the trip, so the ramp height follows the corner like IB')
 else:
     nmos('X', 'TC', 'VSS', NW, NL)
-pmos('X_P', 'PBIAS', 'VIN', P['k_x'], 4, c='2 IB, starves the gate on the slow ramp')
+pmos('X_P', 'PBIAS', 'VIN', P['k_x'], 4, c='4 IB, starves the gate on the slow ramp')
 pmos('X', 'P1B', 'X_P', PW, PL)
 nmos('X', 'P1B', 'VSS', NW, NL)
-pmos('X', 'DONEB', 'VIN', PW, PL, c='snaps X once the timer trips')
 nmos('DONEB', 'X', 'VSS', NW, 2, c='long, stays off at the low level of X (one Vtp)')
 pmos('DONEB_P', 'PBIAS', 'VIN', P['k_y'], 4, c='2 IB, holds DONEB against leakage')
 pmos('DONEB', 'P1B', 'DONEB_P', PW, PL)
 pmos('DONEB', 'P1', 'VIN', PW, PL)
+# No snap device on X: ngspice stopped with a NaN at the regenerative edge of X and DONEB.
+cmim('DONEB', 'VSS', 2, 2, c='6 fF, keeps the edge of DONEB smooth')
 
 newrow("NON-OVERLAP, PHASE 2 GATES")
 inv('G1B', 'G1', wn=0.3, ln=1.0, wp=0.6, cn='weak, high threshold, so S1 is off before S4 closes', cp='strong, high threshold')

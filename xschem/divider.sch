@@ -375,8 +375,8 @@ C {sg13g2_pr/cap_cmim.sym} 0 2040 0 0 {name=CT model=cap_cmim w=32.7e-6 l=32.7e-
 comment="1.6 pF, bottom plate on VOUT"}
 C {lab_pin.sym} 0 2010 0 0 {name=l265 lab=FB}
 C {lab_pin.sym} 0 2070 0 0 {name=l266 lab=VOUT}
-C {sg13g2_pr/cap_cmim.sym} 150 2040 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X
-comment="1.35 pF, ratio of the string"}
+C {sg13g2_pr/cap_cmim.sym} 150 2040 0 0 {name=CB model=cap_cmim w=29.4e-6 l=29.4e-6 m=1 spiceprefix=X
+comment="1.30 pF, the ratio of the string at mid-range of the taps"}
 C {lab_pin.sym} 150 2010 0 0 {name=l267 lab=FB}
 C {lab_pin.sym} 150 2070 0 0 {name=l268 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 2040 0 0 {name=CP1 model=cparasitic C=8f spiceprefix=X
