@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= converter
 PYTHON ?= python3
 
-.PHONY: all netlist bench test signoff clean
+.PHONY: all netlist bench test signoff clean plot
 
 all: netlist
 
@@ -33,3 +33,8 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# The datasheet's waveform, from the typical converter run of the last sign-off
+plot:
+	PYTHONPATH=. $(PYTHON) tools/plot_converter.py build/signoff/gersc/spec/converter/tt_iload_1e-05_vdd_3.0/converter.dat \
+	    doc/converter_tt_3v0_10ua.png "Schematic, converter bench of signoff run, tt, 3.0 V, 10 uA, code 8"

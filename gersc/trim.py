@@ -87,10 +87,12 @@ class Tester:
         self.runs += 1
         name = f"trim{self.runs:02d}"
 
-        # The window spans whole calls, at least 10 us of them at heavy load.
+        # The window spans whole calls, at least 10 us of them at heavy load. A call can hold two or
+        # three bursts, and the first one waits for the catch-up overshoot to droop away, so the run
+        # allows two periods of 1.6 times the estimate beyond the window.
         period = burst_period(vdd, iload)
         length = max(0.8 * period, min(10e-6, 6 * period))
-        stop = SETTLE + length + 2.5 * period + 1e-6
+        stop = SETTLE + length + 3.2 * period + 2e-6
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist, root=self.root, temp=temp,
                            vdd=vdd, iload=iload, code=code, stop=f"{stop:.3e}")
         path = os.path.join(self.folder, f"{name}.sp")

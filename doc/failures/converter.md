@@ -2,19 +2,19 @@
 
 ## ngspice stops with a NaN in the whole converter
 
-- The whole converter stopped with "Timestep too small ... trouble with node clk" a few microseconds
-  after a regenerative edge (the phase-1 timer snapping, or the comparator tripping). With
-  `set ngdebug` ngspice reports the node value as NaN, so a device evaluation returns NaN rather than
-  failing to converge. Each block bench ran clean, and so did the loop with COMP driven from a source.
-- A DC sweep of single hv devices over -2 to 5 V gives no NaN, so we could not name the device.
-  Moving CLK onto an internal buffer, ideal resistors in the divider, ideal decoupling and an rshunt
-  of 1 Gohm each moved the failure in time and did not remove it.
-- Tighter charge control avoids it: `chgtol=1e-15` with `abstol=1e-11` and an `rshunt` of 1e12 ohm
-  ran every typical converter run to the end, at about 4.5 s of CPU per microsecond of a 10 uA run.
-  Looser settings (reltol 1e-3, or trtol 20) were two to three times faster and failed. Start-up
-  still failed at the typical corner with these settings on the first full run, so the figure of a
-  run that stops is listed as not measured, with this cause.
-- The rshunt adds about 3 pA a node, well under 1 nA in all, against 0.7 uA of idle current.
+- The whole converter stopped with "Timestep too small ... trouble with node clk", mostly about
+  100 ns after a rising clock edge. With `set ngdebug` ngspice reports the node value as NaN, so a
+  device evaluation returned NaN during a Newton step rather than failing to converge. Each block
+  bench ran clean, and a replay of every transistor on its own recorded terminal voltages gave no NaN.
+- The failures lined up with the phase-1 timer. Its sense node X was pulled up by 2 IB and snapped to
+  VIN by a PMOS gated from DONEB, so X and DONEB formed a regenerative pair on a few fF. Loading
+  those nodes with 20 fF, or removing the snap PMOS, let every failing run reach its end.
+- We removed the snap PMOS, raised the pull-up of X to 4 IB and put 6 fF of MIM on DONEB. Phase 1 is
+  then 115 ns at tt, 125 ns at slow and 85 ns at fast on the phases bench.
+- The simulator options stay tight (`method=gear reltol=1e-4 abstol=1e-11 chgtol=1e-15` with an
+  `rshunt` of 1e12 ohm), because looser settings (reltol 1e-3, or trtol 20) reached the NaN at other
+  edges. A 10 uA converter run costs about 4.5 s of CPU per microsecond. The rshunt adds about 3 pA
+  a node, well under 1 nA in all, against 0.7 uA of idle current.
 
 ## Operating point of the whole converter
 

@@ -21,3 +21,10 @@
 - One burst draws 0.76 pC at slow, 0.93 pC at tt and 1.13 pC at fast from the phase generator's supply, against 0.5 pC.
 - The four switch gates with their 12 fF route estimates need about 0.65 pC at 3.0 V by themselves. The hv overlap capacitance (about 1.1 fF per um of NMOS width on each side) was left out of the budget. The drivers, the dead-time gates and the timer add about 0.25 pC.
 - The budget needs to be revised with the power stage sizes, or the switches made smaller. We can recover part of the 0.25 pC by splitting the final drivers' gate drive.
+
+## Snap of the timer stopped the converter simulation
+
+- In the whole converter, ngspice returned NaN at the edge where the timer's sense node X snapped to
+  VIN through a PMOS gated by DONEB. The regenerative pair had only a few fF on each node.
+- We removed the snap PMOS and pull X up with 4 IB instead of 2 IB, and put 6 fF of MIM on DONEB.
+  Phase 1 stays inside 80 to 150 ns at every corner on the phases bench.
