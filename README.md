@@ -38,7 +38,38 @@ PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (with estimated wire loads), in the full
+`signoff run signoff/gersc.toml` of this version. Corners are typical (tt, 3.0 V, 27 C), slow
+(ss, 2.7 V, 0 C, rhigh and MIM worst case) and fast (ff, 3.3 V, 70 C, best case), and the supply of a
+row overrides the corner's where the row names one.
+
+| Row | Limit | Figure (schematic) | Worst case | Status |
+|---|---|---|---|---|
+| Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.0971 V | | met |
+| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0960 to 1.0982 V | fast, 2.7 V | met |
+| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 56.4% | | met |
+| Efficiency with the core extracted | at least 52% | | | not built |
+| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 34.1% | | missed |
+| Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.62 uA | | met |
+| Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 16.1 to 25.9 mV | fast, 3.3 V | met |
+| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 20.9 mV | | met |
+| Start-up from zero to within 2%, 10 uA | at most 50 us | 18.3 to 27.1 us | slow | met |
+| Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 3.7 us | slow, 10 us ramp | met |
+| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 3 corners by 5 samples | within 20 mV | -3.0 to +7.6 mV in 14 samples | tt sample 3 | open, tt sample 5 gives no figure |
+| Trim insertions | at most 2 | 1 or 2 in 14 samples | slow sample 1 | open, as above |
+| Model against transistors | within 4 points | | | not built |
+| Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 3 | tt and slow, 2.7 V | missed |
+| Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.15 V | fast | met |
+| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 98 to 203 ns | slow | met |
+| FB settling to 95% of a step (own row) | at most 100 ns | 2.1 ns | slow | met |
+| Phase 1 length (own row) | 80 to 150 ns | 84.6 to 125.4 ns | fast | met |
+| Dead times (own rows) | 5 to 15 ns | 7.2 to 8.1 ns | tt | met |
+| S2 before S1, S4 before S3 (own rows) | at least 0.5 ns | 1.01 to 1.20 ns | fast | met |
+
+The open and unbuilt items are listed with their reasons in `signoff/pending`. The waveform below
+is the typical converter run of the same sign-off (schematic, tt, 3.0 V, 10 uA, code 8).
+
+![VOUT, COMP and G2 at the typical corner](doc/converter_tt_3v0_10ua.png)
 
 ## Use
 
@@ -51,7 +82,8 @@ The tests:
     make test
 
 `make netlist` types out the schematics from `tools/` and netlists them into `build/netlist/`.
-`make signoff` runs the whole sign-off, which takes most of an hour on 8 cores.
+`make signoff` runs the whole sign-off, which took about 40 minutes on 8 cores (about 310 minutes
+of CPU, three quarters of it in the trim bench).
 
 ## Tools
 
