@@ -55,7 +55,7 @@ row overrides the corner's where the row names one.
 | Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 20.9 mV | | met |
 | Start-up from zero to within 2%, 10 uA | at most 50 us | 18.3 to 27.1 us | slow | met |
 | Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 3.7 us | slow, 10 us ramp | met |
-| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 3 corners by 5 samples | within 20 mV | -3.0 to +7.6 mV in 14 samples | tt sample 3 | open, tt sample 5 gives no figure |
+| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 3 corners by 5 samples | within 20 mV | -3.0 to +7.6 mV in 14 samples | tt sample 3 | open, tt sample 5 gives no figure (its operating point fails) |
 | Trim insertions | at most 2 | 1 or 2 in 14 samples | slow sample 1 | open, as above |
 | Model against transistors | within 4 points | | | not built |
 | Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 3 | tt and slow, 2.7 V | missed |

@@ -31,3 +31,12 @@
 - The no-load run is 450 us long, and at 9 digits wrdata printed some neighbouring time points as
   equal, so the measurement refused the file. We write 15 digits, and the reader drops a repeated
   time point but still fails on time that goes back.
+
+## Operating point of one mismatch sample
+
+- In the trim bench, typical sample 5 gave no figure. Its operating point failed (gmin and source
+  stepping), ngspice fell back to a transient start from zero, and the 10 uA run ended while the
+  converter was still starting up, with a burst on every clock edge. The other 14 samples and every
+  converter run converged.
+- Open. The trim should refuse a run whose operating point failed, and start from a state that does
+  not need the operating point to find the running bias.
