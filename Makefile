@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= converter
 PYTHON ?= python3
 
-.PHONY: all netlist bench test signoff clean plot
+.PHONY: all netlist layout bench test signoff clean plot
 
 all: netlist
 
@@ -21,6 +21,20 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && xschem -q -x -n -s --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist $*.sch >/dev/null
 	@test -s $@
+
+# LAYOUT
+# Each block's script writes build/layout/BLOCK.gds, and the resistor layers that Magic leaves out are added after.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl $(wildcard tools/resistor_layers.py)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1
+	@test -s $@ || { echo "layout: $< wrote no $@, see build/layout/$*.magic.log" >&2; exit 1; }
+	test ! -f tools/resistor_layers.py || $(KLAYOUT_PYTHON) tools/resistor_layers.py $@
 
 bench: netlist
 	signoff sim signoff/gersc.toml $(BENCH) --corner $(CORNER)

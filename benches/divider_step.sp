@@ -22,8 +22,11 @@ rt3 t3s trim3 10k
 
 xdut vin 0 vout trim0 trim1 trim2 trim3 fb divider
 
-* COMPARATOR GATE LOAD
-cfb fb 0 5f
+* COMPARATOR INPUT DEVICE
+* Its drain and source sit on the tail of the input pair, which an rhigh divider holds near 1.6 V below VIN.
+xrtail_top vin tail 0 rhigh w=0.5e-6 l=64e-6 m=1 b=0
+xrtail_bottom tail 0 0 rhigh w=0.5e-6 l=56e-6 m=1 b=0
+xminput tail fb tail tail sg13_hv_pmos w=4u l=2u ng=1 m=1
 
 .tran 1n 1.5u
 .control

@@ -118,8 +118,6 @@ capacitor("CT", "cap_cmim", 0, y, "FB", "VOUT", "model=cap_cmim w=32.7e-6 l=32.7
           "1.6 pF, bottom plate on VOUT")
 capacitor("CB", "cap_cmim", 150, y, "FB", "VSS", "model=cap_cmim w=29.4e-6 l=29.4e-6 m=1",
           "1.30 pF, the ratio of the string at mid-range of the taps")
-capacitor("CP1", "cap_cpara", 300, y, "FB", "VSS", "model=cparasitic C=8f", "FB wire and tree")
-capacitor("CP2", "cap_cpara", 450, y, "VOUT", "VSS", "model=cparasitic C=12f", "bottom plate of CT")
 
 with open(sys.argv[1], "w") as handle:
     handle.write("\n".join(lines) + "\n")

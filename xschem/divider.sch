@@ -379,11 +379,3 @@ C {sg13g2_pr/cap_cmim.sym} 150 2040 0 0 {name=CB model=cap_cmim w=29.4e-6 l=29.4
 comment="1.30 pF, the ratio of the string at mid-range of the taps"}
 C {lab_pin.sym} 150 2010 0 0 {name=l267 lab=FB}
 C {lab_pin.sym} 150 2070 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 2040 0 0 {name=CP1 model=cparasitic C=8f spiceprefix=X
-comment="FB wire and tree"}
-C {lab_pin.sym} 300 2010 0 0 {name=l269 lab=FB}
-C {lab_pin.sym} 300 2070 0 0 {name=l270 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 450 2040 0 0 {name=CP2 model=cparasitic C=12f spiceprefix=X
-comment="bottom plate of CT"}
-C {lab_pin.sym} 450 2010 0 0 {name=l271 lab=VOUT}
-C {lab_pin.sym} 450 2070 0 0 {name=l272 lab=VSS}
