@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= converter
 PYTHON ?= python3
 
-.PHONY: all netlist layout bench test signoff clean plot
+.PHONY: all netlist layout bench test signoff clean plot crossings
 
 all: netlist
 
@@ -52,3 +52,14 @@ clean:
 plot:
 	PYTHONPATH=. $(PYTHON) tools/plot_converter.py build/signoff/gersc/spec/converter/tt_iload_1e-05_vdd_3.0/converter.dat \
 	    doc/converter_tt_3v0_10ua.png "Schematic, converter bench of signoff run, tt, 3.0 V, 10 uA, code 8"
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+crossings: netlist layout
+	@mkdir -p build
+	for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings/crossings.toml bias_startup --corner $$corner --at ramp=1e-5; \
+	    for bench in comparator_release phases divider_step; do \
+	        signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner; \
+	    done; \
+	done 2>&1 | tee build/crossings.txt

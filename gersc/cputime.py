@@ -1,4 +1,4 @@
-"""CPU time of each bench in a signoff run, from the analysis times that ngspice prints."""
+"""CPU and wall time of each bench in a signoff run, from ngspice's analysis times and the run folders."""
 import pathlib
 import re
 import sys
@@ -17,6 +17,21 @@ def bench_times(root):
     return times
 
 
+def folder_span(folder):
+    """Seconds from the first file written in a run folder to the last."""
+    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    return max(stamps) - min(stamps) if stamps else 0.0
+
+
+def bench_walls(root):
+    """Longest run folder of each bench, in seconds of wall time."""
+    walls = {}
+    for folder in sorted(pathlib.Path(root).glob("*/spec/*/*/")):
+        bench = folder.parts[-2]
+        walls[bench] = max(walls.get(bench, 0.0), folder_span(folder))
+    return walls
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m gersc.cputime BUILD_SIGNOFF_FOLDER", file=sys.stderr)
@@ -25,9 +40,10 @@ def main(argv):
     if not any(runs for _, runs in times.values()):
         print(f"cputime: no ngspice analysis time found below {argv[0]}", file=sys.stderr)
         return 1
-    print(f"{'bench':24s} {'runs':>5s} {'CPU s':>9s}")
+    walls = bench_walls(argv[0])
+    print(f"{'bench':24s} {'runs':>5s} {'CPU s':>9s} {'longest run s':>14s}")
     for bench, (total, runs) in sorted(times.items()):
-        print(f"{bench:24s} {runs:5d} {total:9.1f}")
+        print(f"{bench:24s} {runs:5d} {total:9.1f} {walls.get(bench, 0.0):14.1f}")
     print(f"{'all':24s} {sum(r for _, r in times.values()):5d} {sum(t for t, _ in times.values()):9.1f}")
     return 0
 

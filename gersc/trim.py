@@ -15,8 +15,13 @@ TRIM_TEMP = 27
 TRIM_LOADS = (1e-6, 10e-6)
 CHECK_VDD = (2.7, 3.3)
 CHECK_TEMPS = {"tt": (27,), "slow": (0,), "fast": (70,)}
-SETTLE = 4e-6            # catch-up bursts from the initial 1.05 V
+SPARE_PERIODS = (2.0, 3.2)
+SETTLE = 20e-6           # supply ramp, bias start-up with the tail of NCAS, catch-up bursts from 1.05 V
 CFLY = 10e-12
+
+# A failed operating point silently becomes a transient one, which leaves the latches undefined.
+REFUSED = ("Transient op started", "Timestep too small")
+FINISHED = "Total analysis time"
 
 DECK = """Gersc trim run {name}
 .include {header}
@@ -27,8 +32,8 @@ DECK = """Gersc trim run {name}
 .param vdd={vdd}
 .param iload={iload}
 .param code={code}
-.param vstart=1
-.ic v(xdut.pbias)={{vdd-0.72}} v(xdut.ncas)=0.78 v(xdut.fb)=0.573 v(vout)=1.05 v(vpin)=1.05 v(xdut.xpower.ct)=1.05 v(xdut.xpower.cb)=0
+.param vstart=0
+.ic v(vout)=1.05 v(vpin)=1.05 v(xdut.xpower.ct)=1.05 v(xdut.xpower.cb)=0 v(xdut.fb)=0.573
 .tran 5n {stop}
 .control
 save v(vout) v(vin) v(xdut.g2)
@@ -66,12 +71,33 @@ def burst_period(vdd, iload):
     return 2 * CFLY * (vdd - 2 * TARGET) / iload
 
 
+def check_log(path):
+    """Refuses a run that fell back to a transient operating point, stopped early or left no log."""
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for marker in REFUSED:
+        if marker in text:
+            raise MeasureError(f"{os.path.basename(path)}: {marker}")
+    if FINISHED not in text:
+        raise MeasureError(f"{os.path.basename(path)} shows no finished analysis")
+
+
+class ShortRun(MeasureError):
+    """The run ended before the window of whole calls was complete."""
+
+
 def burst_mean(path, length):
     columns = load_columns(path, ["v(vout)", "v(vin)", "v(xdut.g2)"])
     time = columns["time"]
     threshold = 0.5 * float(columns["v(vin)"].max())
     starts = call_starts(list(crossings(time, columns["v(xdut.g2)"], threshold, 1)))
-    start, stop = burst_window(starts, SETTLE, length)
+    try:
+        start, stop = burst_window(starts, SETTLE, length)
+    except MeasureError as error:
+        raise ShortRun(str(error)) from error
     return mean(time, columns["v(vout)"], start, stop)
 
 
@@ -84,15 +110,21 @@ class Tester:
         self.runs = 0
 
     def measure(self, vdd, temp, iload, code):
-        self.runs += 1
-        name = f"trim{self.runs:02d}"
-
-        # The window spans whole calls, at least 10 us of them at heavy load. A call can hold two or
-        # three bursts, and the first one waits for the catch-up overshoot to droop away, so the run
-        # allows two periods of 1.6 times the estimate beyond the window.
+        # The window spans whole calls, at least 10 us of them at heavy load. The first call waits for
+        # the catch-up overshoot to droop away. Most runs end with one spare period; a call of two or
+        # three bursts, or a slow corner, needs the longer run that follows a short one.
         period = burst_period(vdd, iload)
         length = max(0.8 * period, min(10e-6, 6 * period))
-        stop = SETTLE + length + 3.2 * period + 2e-6
+        for spare in SPARE_PERIODS:
+            try:
+                return self._run(vdd, temp, iload, code, length, SETTLE + length + spare * period + 2e-6)
+            except ShortRun:
+                if spare == SPARE_PERIODS[-1]:
+                    raise
+
+    def _run(self, vdd, temp, iload, code, length, stop):
+        self.runs += 1
+        name = f"trim{self.runs:02d}"
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist, root=self.root, temp=temp,
                            vdd=vdd, iload=iload, code=code, stop=f"{stop:.3e}")
         path = os.path.join(self.folder, f"{name}.sp")
@@ -102,6 +134,7 @@ class Tester:
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
+        check_log(os.path.join(self.folder, f"{name}.log"))
         return burst_mean(os.path.join(self.folder, f"{name}.dat"), length)
 
 

@@ -1,3 +1,7 @@
+import os
+
+import pytest
+
 from gersc import cputime
 
 
@@ -20,3 +24,15 @@ def test_no_timing_fails(tmp_path, capsys):
     _log(tmp_path, "converter", "tt", "Total analysis time (seconds) = \n")
     assert cputime.main([str(tmp_path)]) == 1
     assert cputime.main([str(tmp_path / "missing")]) == 1
+
+
+@pytest.mark.parametrize("first, second", [(600.0, 90.0), (90.0, 600.0)])
+def test_longest_run_of_each_bench(tmp_path, first, second):
+    _log(tmp_path, "trim", "tt_seed1", "Total analysis time (seconds) = 1\n")
+    _log(tmp_path, "trim", "tt_seed2", "Total analysis time (seconds) = 1\n")
+    for corner, start, end in (("tt_seed1", 1000.0, 1000.0 + first), ("tt_seed2", 1000.0, 1000.0 + second)):
+        folder = tmp_path / "gersc" / "spec" / "trim" / corner
+        (folder / "deck.sp").write_text("x")
+        os.utime(folder / "deck.sp", (start, start))
+        os.utime(folder / "run.log", (end, end))
+    assert cputime.bench_walls(tmp_path)["trim"] == 600.0

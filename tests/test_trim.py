@@ -67,3 +67,56 @@ def test_main_without_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     assert trim.main() == 2
+
+
+def test_log_of_a_clean_run_passes(tmp_path):
+    log = tmp_path / "trim01.log"
+    log.write_text("Circuit: Gersc trim run\nTotal analysis time (seconds) = 81.2\n")
+    trim.check_log(str(log))
+
+
+def test_log_with_a_transient_operating_point_is_refused(tmp_path):
+    log = tmp_path / "trim02.log"
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\nTotal analysis time (seconds) = 90\n")
+    with pytest.raises(MeasureError, match="Transient op"):
+        trim.check_log(str(log))
+
+
+def test_log_of_a_stopped_run_is_refused(tmp_path):
+    log = tmp_path / "trim03.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-05\n")
+    with pytest.raises(MeasureError):
+        trim.check_log(str(log))
+    log.write_text("")
+    with pytest.raises(MeasureError, match="no finished analysis"):
+        trim.check_log(str(log))
+
+
+def test_missing_log_is_refused(tmp_path):
+    with pytest.raises(MeasureError):
+        trim.check_log(str(tmp_path / "absent.log"))
+
+
+def test_short_run_is_repeated_longer_once(monkeypatch):
+    stops = []
+
+    def fake_run(self, vdd, temp, iload, code, length, stop):
+        stops.append(stop)
+        if len(stops) == 1:
+            raise trim.ShortRun("the bursts span less than the window")
+        return 1.1
+
+    monkeypatch.setattr(trim.Tester, "_run", fake_run)
+    tester = trim.Tester("folder", "header", "netlist", "root")
+    assert tester.measure(3.0, 27, 1e-6, 8) == 1.1
+    period = trim.burst_period(3.0, 1e-6)
+    assert stops[1] - stops[0] == pytest.approx((trim.SPARE_PERIODS[1] - trim.SPARE_PERIODS[0]) * period)
+
+
+def test_run_still_short_after_the_longer_one_fails(monkeypatch):
+    def always_short(self, *arguments):
+        raise trim.ShortRun("no burst starts after the settling time")
+
+    monkeypatch.setattr(trim.Tester, "_run", always_short)
+    with pytest.raises(MeasureError):
+        trim.Tester("folder", "header", "netlist", "root").measure(2.7, 0, 10e-6, 8)

@@ -54,8 +54,8 @@ def nor3(a, b, c, y, wn=NW, wp=PW, ln=NL, lp=PL, cp=None):
     nmos(y, a, 'VSS', wn, ln); nmos(y, b, 'VSS', wn, ln); nmos(y, c, 'VSS', wn, ln)
 
 P = dict(
- k_sink=4, ns_w=0.6, nd_w=0.3, n_l=2, ct_w=2.7, k_x=4, k_y=2,
- diode=1, g4_wn=0.4, g2_wn=0.3, nand_ln=1.2, nor_lp=3, inv_ln=1.5,
+ k_sink=4, ns_w=0.6, nd_w=0.3, n_l=2, ct_w=2.95, k_x=4, k_y=2,
+ diode=1, g4_wn=0.3, g2_wn=0.3, nand_ln=1.2, nor_lp=3, inv_ln=1.5,
 )
 for a in sys.argv[2:]:
     k, v = a.split('='); P[k] = float(v)
@@ -77,7 +77,7 @@ inv('CLKB', 'CLKI', cn='buffers CLK, whose 1 kohm source must see one gate only'
 pmos('MB_P1', 'COMP', 'VIN', PW, PL); pmos('MB', 'CLKI', 'MB_P1', PW, PL)
 nmos('MB', 'CLKB', 'MB_N1', NW, NL); nmos('MB_N1', 'COMP', 'VSS', NW, NL)
 pmos('MB_P2', 'M', 'VIN', PW, PL); pmos('MB', 'CLKB', 'MB_P2', PW, PL)
-nmos('MB', 'CLKI', 'MB_N2', NW, NL); nmos('MB_N2', 'M', 'MB_N3', NW, NL); nmos('MB_N3', 'DONEB', 'VSS', NW, NL, c='keeper released while the timer clears the latch')
+nmos('MB', 'CLKI', 'MB_N2', NW, NL); nmos('MB_N2', 'M', 'MB_N3', NW, NL); nmos('MB_N3', 'DONEB', 'VSS', NW, 4, c='long, the keeper fights the clearing PMOS while DONEB falls slowly')
 pmos('MB', 'DONEB', 'VIN', PW, PL, c='timer clears the request')
 inv('MB', 'M')
 cmim('VIN', 'MB', 2, 2, c='6 fF, powers up with no request')
@@ -88,7 +88,7 @@ inv('P1B', 'P1')
 
 newrow("PHASE 1 TIMER")
 pmos('TC', 'P1', 'VIN', PW, PL, c='minimum, TC has the whole rest time to recharge')
-cmim('TC', 'VSS', P['ct_w'], P['ct_w'], c='11 fF plus about 4 fF of gates and junctions, sets about 115 ns')
+cmim('TC', 'VSS', P['ct_w'], P['ct_w'], c='13 fF plus about 4 fF of gates and junctions, sets about 120 ns, centred in 80 to 150 ns over the corners of the real bias')
 pmos('NB_P', 'PBIAS', 'VIN', P['k_sink'], 4, c=f"{int(P['k_sink'])} IB, drawn only in phase 1")
 pmos('NB', 'P1B', 'NB_P', PW, PL)
 nmos('NB', 'NB', 'VSS', P['nd_w'], P['n_l'], c='long, matches the ramp sink')
@@ -113,17 +113,17 @@ newrow("NON-OVERLAP, PHASE 2 GATES")
 inv('G1B', 'G1', wn=0.3, ln=1.0, wp=0.6, cn='weak, high threshold, so S1 is off before S4 closes', cp='strong, high threshold')
 nor3('P1', 'G2', 'G1', 'Y4', lp=P['nor_lp'], cp='long, sets the dead time')
 inv('Y4', 'Y4B', wn=0.3, wp=0.5, ln=P['inv_ln'], cn='long, limits crowbar on the slow NOR edge', cp='turns S4 off fast')
-inv('Y4B', 'G4', wn=P['g4_wn'], wp=1.5, cn='small, S4 turn-off is sensed and limits crowbar', cp='S4 gate 60 fF plus route in about 1 ns')
+inv('Y4B', 'G4', wn=P['g4_wn'], wp=0.8, cn='small, S4 turn-off is sensed and limits crowbar', cp='S4 gate 30 fF plus route in about 1 ns')
 nand2('Y4', 'G4', 'A3', ln=P['nand_ln'], cn='long, S4 ahead of S3 by about 1 ns')
 inv('A3', 'G3', wn=0.3, wp=0.6, cn='S3 gate 15 fF plus route', cp='S3 gate 15 fF plus route')
 
 newrow("NON-OVERLAP, PHASE 1 GATES")
 nor3('P1B', 'G3', 'G4', 'Y2', lp=P['nor_lp'], cp='long, sets the dead time')
 inv('Y2', 'Y2B', wn=0.3, wp=0.4, ln=P['inv_ln'], cn='long, limits crowbar on the slow NOR edge', cp='turns S2 off fast')
-inv('Y2B', 'G2', wn=P['g2_wn'], wp=1.0, cn='small, S2 turn-off is sensed and limits crowbar', cp='S2 gate 40 fF plus route in about 1 ns')
+inv('Y2B', 'G2', wn=P['g2_wn'], wp=0.6, cn='small, S2 turn-off is sensed and limits crowbar', cp='S2 gate 20 fF plus route in about 1 ns')
 nand2('Y2', 'G2', 'A1', ln=P['nand_ln'], cn='long, S2 ahead of S1 by about 1 ns')
 inv('A1', 'A1B', wn=0.3, wp=0.6, cp='fan-out of about four')
-inv('A1B', 'G1B', wn=1.0, wp=2.0, cn='S1 gate 60 fF plus route in about 1 ns', cp='S1 gate 60 fF plus route in about 1 ns')
+inv('A1B', 'G1B', wn=0.5, wp=1.0, cn='S1 gate 30 fF plus route in about 1 ns', cp='S1 gate 30 fF plus route in about 1 ns')
 
 newrow("WIRE ESTIMATES")
 cpara('CLKB', '2f', c='latch clock'); cpara('CLKI', '2f', c='latch clock'); cpara('P1', '3f', c='timer and both sides'); cpara('P1B', '3f', c='timer and both sides'); cpara('TC', '1f', c='short'); cpara('DONEB', '2f', c='back to the latch'); cpara('X', '2f', c='timer sense node')

@@ -86,8 +86,8 @@ C {lab_pin.sym} 1780 -30 0 0 {name=l45 lab=MB_N2}
 C {lab_pin.sym} 1740 0 0 0 {name=l46 lab=M}
 C {lab_pin.sym} 1780 30 0 0 {name=l47 lab=MB_N3}
 C {lab_pin.sym} 1780 0 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 0 0 0 {name=M13 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="keeper released while the timer clears the latch"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 0 0 0 {name=M13 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="long, the keeper fights the clearing PMOS while DONEB falls slowly"}
 C {lab_pin.sym} 1940 -30 0 0 {name=l49 lab=MB_N3}
 C {lab_pin.sym} 1900 0 0 0 {name=l50 lab=DONEB}
 C {lab_pin.sym} 1940 30 0 0 {name=l51 lab=VSS}
@@ -158,8 +158,8 @@ C {lab_pin.sym} 20 370 0 0 {name=l91 lab=VIN}
 C {lab_pin.sym} -20 400 0 0 {name=l92 lab=P1}
 C {lab_pin.sym} 20 430 0 0 {name=l93 lab=TC}
 C {lab_pin.sym} 20 400 0 0 {name=l94 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 160 400 0 0 {name=C2 model=cap_cmim w=2.7e-6 l=2.7e-6 m=1 spiceprefix=X
-comment="11 fF plus about 4 fF of gates and junctions, sets about 115 ns"}
+C {sg13g2_pr/cap_cmim.sym} 160 400 0 0 {name=C2 model=cap_cmim w=2.95e-6 l=2.95e-6 m=1 spiceprefix=X
+comment="13 fF plus about 4 fF of gates and junctions, sets about 120 ns, centred in 80 to 150 ns over the corners of the real bias"}
 C {lab_pin.sym} 160 370 0 0 {name=l95 lab=TC}
 C {lab_pin.sym} 160 430 0 0 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 400 0 0 {name=M24 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -311,13 +311,13 @@ C {lab_pin.sym} 1460 570 0 0 {name=l191 lab=Y4B}
 C {lab_pin.sym} 1420 600 0 0 {name=l192 lab=Y4}
 C {lab_pin.sym} 1460 630 0 0 {name=l193 lab=VSS}
 C {lab_pin.sym} 1460 600 0 0 {name=l194 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=M48 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="S4 gate 60 fF plus route in about 1 ns"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=M48 l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+comment="S4 gate 30 fF plus route in about 1 ns"}
 C {lab_pin.sym} 1620 570 0 0 {name=l195 lab=VIN}
 C {lab_pin.sym} 1580 600 0 0 {name=l196 lab=Y4B}
 C {lab_pin.sym} 1620 630 0 0 {name=l197 lab=G4}
 C {lab_pin.sym} 1620 600 0 0 {name=l198 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=M49 l=0.6u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=M49 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="small, S4 turn-off is sensed and limits crowbar"}
 C {lab_pin.sym} 1780 570 0 0 {name=l199 lab=G4}
 C {lab_pin.sym} 1740 600 0 0 {name=l200 lab=Y4B}
@@ -408,8 +408,8 @@ C {lab_pin.sym} 1140 770 0 0 {name=l255 lab=Y2B}
 C {lab_pin.sym} 1100 800 0 0 {name=l256 lab=Y2}
 C {lab_pin.sym} 1140 830 0 0 {name=l257 lab=VSS}
 C {lab_pin.sym} 1140 800 0 0 {name=l258 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 800 0 0 {name=M64 l=0.5u w=1.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="S2 gate 40 fF plus route in about 1 ns"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 800 0 0 {name=M64 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+comment="S2 gate 20 fF plus route in about 1 ns"}
 C {lab_pin.sym} 1300 770 0 0 {name=l259 lab=VIN}
 C {lab_pin.sym} 1260 800 0 0 {name=l260 lab=Y2B}
 C {lab_pin.sym} 1300 830 0 0 {name=l261 lab=G2}
@@ -456,14 +456,14 @@ C {lab_pin.sym} 2420 770 0 0 {name=l287 lab=A1B}
 C {lab_pin.sym} 2380 800 0 0 {name=l288 lab=A1}
 C {lab_pin.sym} 2420 830 0 0 {name=l289 lab=VSS}
 C {lab_pin.sym} 2420 800 0 0 {name=l290 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2560 800 0 0 {name=M72 l=0.5u w=2.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="S1 gate 60 fF plus route in about 1 ns"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 800 0 0 {name=M72 l=0.5u w=1.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+comment="S1 gate 30 fF plus route in about 1 ns"}
 C {lab_pin.sym} 2580 770 0 0 {name=l291 lab=VIN}
 C {lab_pin.sym} 2540 800 0 0 {name=l292 lab=A1B}
 C {lab_pin.sym} 2580 830 0 0 {name=l293 lab=G1B}
 C {lab_pin.sym} 2580 800 0 0 {name=l294 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 800 0 0 {name=M73 l=0.6u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="S1 gate 60 fF plus route in about 1 ns"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 800 0 0 {name=M73 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="S1 gate 30 fF plus route in about 1 ns"}
 C {lab_pin.sym} 2740 770 0 0 {name=l295 lab=G1B}
 C {lab_pin.sym} 2700 800 0 0 {name=l296 lab=A1B}
 C {lab_pin.sym} 2740 830 0 0 {name=l297 lab=VSS}
