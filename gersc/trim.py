@@ -15,7 +15,7 @@ TRIM_TEMP = 27
 TRIM_LOADS = (1e-6, 10e-6)
 CHECK_VDD = (2.7, 3.3)
 CHECK_TEMPS = {"tt": (27,), "slow": (0,), "fast": (70,)}
-SPARE_PERIODS = (2.0, 3.2)
+SPARE_PERIODS = (1.4, 3.2)
 SETTLE = 20e-6           # supply ramp, bias start-up with the tail of NCAS, catch-up bursts from 1.05 V
 CFLY = 10e-12
 
@@ -110,11 +110,11 @@ class Tester:
         self.runs = 0
 
     def measure(self, vdd, temp, iload, code):
-        # The window spans whole calls, at least 10 us of them at heavy load. The first call waits for
-        # the catch-up overshoot to droop away. Most runs end with one spare period; a call of two or
-        # three bursts, or a slow corner, needs the longer run that follows a short one.
+        # The window spans whole calls, at least 6 us of them at heavy load. The first call waits for
+        # the catch-up overshoot to droop away. Most runs end with less than one and a half spare
+        # periods; a call of two or three bursts, or a slow corner, needs the longer run that follows.
         period = burst_period(vdd, iload)
-        length = max(0.8 * period, min(10e-6, 6 * period))
+        length = max(0.8 * period, min(6e-6, 4 * period))
         for spare in SPARE_PERIODS:
             try:
                 return self._run(vdd, temp, iload, code, length, SETTLE + length + spare * period + 2e-6)

@@ -7,10 +7,9 @@ OFF = {
  'pmos': {'S': (20, -30), 'G': (-20, 0), 'D': (20, 30), 'B': (20, 0)},
  'rhigh': {'P': (0, -30), 'M': (0, 30)},
  'cmim': {'P': (0, -30), 'M': (0, 30)},
- 'cpara': {'P': (0, -30), 'M': (0, 30)},
 }
 SYM = {'nmos': 'sg13g2_pr/sg13_hv_nmos.sym', 'pmos': 'sg13g2_pr/sg13_hv_pmos.sym',
-       'rhigh': 'sg13g2_pr/rhigh.sym', 'cmim': 'sg13g2_pr/cap_cmim.sym', 'cpara': 'sg13g2_pr/cap_cpara.sym'}
+       'rhigh': 'sg13g2_pr/rhigh.sym', 'cmim': 'sg13g2_pr/cap_cmim.sym'}
 
 def params(kind, p):
     if kind == 'nmos':
@@ -21,8 +20,6 @@ def params(kind, p):
         return f"w={p['w']} l={p['l']} model=rhigh body=VSS spiceprefix=X b=0 m=1"
     if kind == 'cmim':
         return f"model=cap_cmim w={p['w']} l={p['l']} m=1 spiceprefix=X"
-    if kind == 'cpara':
-        return f"model=cparasitic C={p['C']} spiceprefix=X"
 
 def emit(ports, texts, devices, path):
     out = ["v {xschem version=3.4.5 file_version=1.2 generator=\"tools/bias_gen_sch.py, do not edit\"}", "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -48,14 +45,12 @@ cfg = dict(rm_seg=4, rm_l='230u', rf_seg=8, rf_l='255u', timer_cap='8u', sense_w
 D = []
 def nm(name, x, y, d, g, s, w, l, ng=1, c=None):
     D.append(('nmos', name, x, y, {'D': d, 'G': g, 'S': s, 'B': 'VSS'}, {'w': w, 'l': l, 'ng': ng}, c))
-def pm(name, x, y, s, g, d, w, l, ng=1, c=None):
-    D.append(('pmos', name, x, y, {'S': s, 'G': g, 'D': d, 'B': 'VIN'}, {'w': w, 'l': l, 'ng': ng}, c))
+def pm(name, x, y, s, g, d, w, l, ng=1, c=None, b='VIN'):
+    D.append(('pmos', name, x, y, {'S': s, 'G': g, 'D': d, 'B': b}, {'w': w, 'l': l, 'ng': ng}, c))
 def res(name, x, y, p, m, l, c=None):
     D.append(('rhigh', name, x, y, {'P': p, 'M': m}, {'w': '0.5u', 'l': l}, c))
 def cap(name, x, y, p, m, w, l, c=None):
     D.append(('cmim', name, x, y, {'P': p, 'M': m}, {'w': w, 'l': l}, c))
-def par(name, x, y, p, C, c=None):
-    D.append(('cpara', name, x, y, {'P': p, 'M': 'VSS'}, {'C': C}, c))
 def chain(first, x, y, top, nseg, l, prefix, c, bottom='VSS'):
     for i in range(nseg):
         a = top if i == 0 else f'{prefix}{i}'
@@ -74,7 +69,11 @@ r = chain(1, 400, 100, 'RSRC', cfg['rm_seg'], cfg['rm_l'], 'RM', 'I R near VT ln
 T.append(('START-UP', 900, -300))
 nm('M5', 900, -100, 'PREF', 'STARTUP', 'VSS', '1u', '1u', c='pulls PREF low while the master is off')
 nm('M6', 1100, -100, 'STARTUP', 'NBIAS', 'VSS', '2u', '1u', c='clears STARTUP once the master runs')
-cap('C3', 1100, -250, 'STARTUP', 'VIN', '7u', '7u', c='holds STARTUP up with VIN while the master is off')
+cap('C3', 1100, -250, 'STARTUP', 'VIN', '7u', '7u', c='lifts STARTUP with a fast VIN ramp')
+nm('M32', 1300, -250, 'VIN', 'VIN', 'KEEP_DROP', '0.15u', '100u', c='with M33, sets the keeper source near 0.9 V at tt')
+nm('M33', 1300, -100, 'KEEP_DROP', 'KEEP_DROP', 'KEEP_SRC', '0.15u', '100u', c='long, so the drop is large at a few nA')
+pm('M34', 1500, -100, 'KEEP_SRC', 'VSS', 'STARTUP', '0.15u', '250u', b='KEEP_SRC',
+   c='keeper, 1.3 nA at tt and 0.2 to 3.8 nA over the corners, far below M6; one device, as series ones leave floating nodes')
 
 T.append(('PBIAS LEG', 0, 300))
 pm('M8', 0, 400, 'VIN', 'PBIAS', 'PBIAS', '1u', '4u', c='mirror master of every PBIAS consumer, IB')
@@ -119,10 +118,5 @@ r = chain(r, 2400, 650, 'NCAS_REPLICA_FLOOR', cfg['rr_seg'], cfg['rf_l'], 'RR', 
 nm('M17', 2600, 650, 'NCAS_REPLICA_CUT', 'PRECHARGE', 'VSS', '4u', '0.6u', c='opens after M20')
 nm('M20', 2600, 500, 'NCAS_REPLICA', 'PRECHARGE', 'NCAS', '1u', '0.6u', c='small, for little charge on NCAS when it opens')
 
-T.append(('WIRE ESTIMATES', 0, 900))
-for i, (net, C) in enumerate([('PBIAS', '5f'), ('NCAS', '5f'), ('NBIAS', '3f'), ('PREF', '3f'),
-                              ('STARTUP', '2f'), ('TIMER', '2f'), ('PRECHARGE', '2f'), ('PRECHARGE_B', '2f'),
-                              ('FLOOR', '3f'), ('RSRC', '3f'), ('PBIAS_REPLICA', '3f'), ('NCAS_REPLICA', '3f'), ('TRIGGER', '1f'), ('HOLD', '1f'), ('RAMP', '1f')]):
-    par(f'C{10+i}', 200 * i, 1000, net, C)
 ports = [('iopin.sym', 'VIN'), ('iopin.sym', 'VSS'), ('opin.sym', 'PBIAS'), ('opin.sym', 'NCAS')]
 emit(ports, T, D, sys.argv[1])

@@ -1,6 +1,6 @@
 # bias_gen failures
 
-Failures met while bringing up the first cut of the bias generator, all on the schematic with the bias_startup bench.
+Failures met while bringing up the bias generator. The design notes come from the schematic with the bias_startup and bias_restart benches, the layout notes from `signoff run signoff/bias_gen.toml` and its extracted netlist.
 
 ## Sense-terminated boost overshot NCAS
 
@@ -28,3 +28,34 @@ Failures met while bringing up the first cut of the bias generator, all on the s
 ## Link charge injection
 
 - The 2u x 0.5u PBIAS link moved PBIAS by about 3 mV when it opened, which is a 6% step of the tail current at slow. The links are now 0.5u x 0.5u (PBIAS) and 1u x 0.6u (NCAS).
+
+## Master stopped at full VIN never restarted
+
+- The start-up node had no DC path up, only C3 to VIN, so the leg worked only while VIN rose. In `benches/bias_restart.sp` the first cut stayed off after NBIAS was held at VSS for 5 us at full VIN, at tt.
+- A keeper now pulls STARTUP up against M6: M32 and M33, two long diode-connected NMOS from VIN, and M34, a 0.15 x 250 um PMOS with its gate on VSS, in a well of its own on KEEP_SRC. It sources 0.2, 1.3 and 3.8 nA at slow, tt and fast, which M6 sinks once the master runs.
+
+## Keeper split into series devices
+
+- The keeper was first four 250 um PMOS in series. ngspice stopped with a time step too small at NBIAS on the 10 us ramp at tt and fast. The nodes between the devices floated while the chain was off, and the quasi-static charge of the long channels drove them to -4 to -12 V.
+- The keeper is now one device, with the drop taken by the two long NMOS diodes. No node of it floats between two long channels.
+
+## Keeper gate on NBIAS
+
+- With its gate on NBIAS the keeper would have shut itself off once the master ran. Its 37 um2 of gate coupled the ramp of its source into NBIAS (about 100 fF at 0.3 V/us), the master ran at 1.6 times its current through the 10 us ramp, and t_start rose from 2.8 to 13.4 us at tt.
+- The gate is on VSS. The static cost is set by the size of the keeper, 3.8 nA at fast.
+
+## Minimum metal area in the layout
+
+- The first GDS had one M3.d and one M4.d error. The Via2 and Via3 that took the keeper gate into the VSS column had only their own 0.3 x 0.2 um pads, and PBIAS_REPLICA_SRC, which leaves no row, got a spine column of a single pad.
+- That link is now a stack with a 0.3 x 0.5 um Metal3 pad, and every spine column is at least 0.8 um long.
+
+## Coupling between spine columns
+
+- With the Metal4 columns 0.6 um apart and every signal track in order of first use, the extracted generator took 24 us at tt and 33 us at slow on the 10 us ramp, against 2.8 and 3.5 us on the schematic. Without the couplings between signal nets it took 3.0 us at tt.
+- Columns 0.8 um apart with VSS shields between the master's nets and the precharge logic, and STARTUP and VIN leaving the keeper at the bottom instead of running over the whole height, brought it to 16 and 23 us. The rest came from PBIAS next to TIMER and PRECHARGE_B in the PMOS channels, 5 to 6 fF each, so the end of the precharge kicked PBIAS by an estimated 30 mV.
+- Each row now lists its tracks with the quiet nets first and a shield track on its rail. The coupling from PBIAS to any logic net is under 1 fF, and t_start is 5.2, 6.8 and 3.2 us at tt, slow and fast.
+
+## Interdigitated M1 and M2
+
+- M1 and M2 were drawn as 1 um halves in the order M1 M2 M2 M1. The narrow-width shift of the halves is not shared by M9 (2.5 um), so the NCAS leg ran low and NCAS sat 21 mV under the schematic.
+- M1, M2 and M9 are whole devices side by side in one orientation. The K = 8 pair keeps its common centre, since M4 is built from 2 um units as in the schematic.

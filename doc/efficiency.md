@@ -1,0 +1,34 @@
+# Efficiency margin
+
+The specification asks for 52% at 10 uA and 3.0 V at every corner with the core extracted, and 55% at the
+typical corner. The first cut had 56.4% at tt, 60.3% at slow and 52.4% at fast on the schematic, so the
+fast corner stood 0.4 points above its limit before any layout parasitic. We aimed at 55% at every corner
+and 58% at tt on the schematic before drawing the core.
+
+Every figure below is the converter bench on the schematic netlists (`converter.eff_pct` at 3.0 V and
+10 uA), run with `signoff sim signoff/gersc.toml converter --corner tt,slow,fast --at vdd=3.0 --at iload=1e-5`
+on the version of each step.
+
+## Where the charge went
+
+We split the supply of the first cut by block in a copy of the top level with one supply source per
+block (30 us of the converter at 3.0 V and 10 uA, schematic). That copy is not part of the project.
+
+| Block, average current from VIN | slow | tt | fast |
+|---|---|---|---|
+| bias generator | 62 nA | 92 nA | 159 nA |
+| comparator | 329 nA | 588 nA | 880 nA |
+| phase generator (drive, timer, clock) | 595 nA | 725 nA | 813 nA |
+| power stage, per burst | 8.8 pC | 8.1 pC | 7.3 pC |
+
+The comparator's output stage alone took 259 nA at tt, most of it in the first inverter after Z while
+Y crossed slowly at each trip. In the phase generator the four final drivers drew 0.51 pC per burst at
+tt, and a keeper in the request latch fought the clearing PMOS for 74 fC while DONEB fell slowly.
+
+## Steps
+
+| Step | slow | tt | fast |
+|---|---|---|---|
+| first cut | 60.3% | 56.4% | 52.4% |
+| 1. switches at half width (S1 8 um, S2 4 um, S3 1.5 um, S4 6 um), latch keeper 4 um long | 61.1% | 57.2% | 53.0% |
+| 2. final drivers at half width, phase-1 timer capacitor 13 fF for the real bias | 61.2% | 57.4% | 53.2% |
