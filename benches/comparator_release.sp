@@ -1,45 +1,71 @@
-Comparator release and trip through the divider's compensation network
+Comparator release and trip with the bias generator, the trim divider and the phase generator's latch input
 
-* BIAS STAND-IN
-* The master's current follows the corner (0.69 x slow, 1.69 x fast), so IB is scaled by the corner supply.
-.param ib = {25n * (vdd < 2.85 ? 0.69 : (vdd > 3.15 ? 1.69 : 1))}
+.param code=8
+.param vlow=1.0818 vhigh=1.1091 vtrip=1.0909 t_up=8u
+
+* BIAS
+* The rails start near their running levels, so the generator starts without its start-up leg.
 vsupply vin 0 {vdd}
-ipbias pbias 0 {ib}
-xmpbias pbias pbias vin vin sg13_hv_pmos w=1u l=4u ng=1 m=1
-cpbias pbias vin 1p
-incas vin ncas {ib}
-xmncas ncas ncas nfloor 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
-xrfloor nfloor 0 0 rhigh w=0.5e-6 l=2206e-6 m=1 b=0
-cncas ncas 0 1p
+xbias vin 0 pbias ncas bias_gen
+.ic v(pbias)={vdd-0.72} v(ncas)=0.78
 
 * REFERENCE
-* 10 kohm is the source impedance of the reference.
 vref vref_src 0 0.6
 rref vref_src vref 10k
 cref vref 0 100f
 
-* DIVIDER STAND-IN
-* The resistors set FB = 0.55 VOUT at DC, so VOUT 1.07273 puts FB at 0.590, 1.1 at 0.605 and 1.08182 at 0.595.
-* The capacitors divide by 0.5424, so FB lands 0.2 mV short of each level and creeps the rest.
-vout vout 0 pwl(0 1.07273 8u 1.07273 8.002u 1.1 12u 1.1 12.002u 1.08182 16u 1.08182)
-rtop vout fb 4.5meg
-ctop vout fb 1.6p
-rbottom fb 0 5.5meg
-cbottom fb 0 1.35p
+* DIVIDER AT CODE 8
+* VOUT steps FB from 10 mV below VREF to 5 mV above it, then back by 10 mV.
+vout vout_src 0 pwl(0 {vlow} {t_up} {vlow} {t_up+2n} {vhigh} 12u {vhigh} 12.002u {vtrip} 16u {vtrip})
+rout vout_src vout 100
+vt0 t0s 0 {vdd*(code-2*floor(code/2))}
+vt1 t1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3s 0 {vdd*floor(code/8)}
+rt0 t0s trim0 10k
+rt1 t1s trim1 10k
+rt2 t2s trim2 10k
+rt3 t3s trim3 10k
+xdivider vin 0 vout trim0 trim1 trim2 trim3 fb divider
 
 * DEVICE UNDER TEST
 vcomp vin vin_comp 0
 xdut vin_comp 0 vref fb pbias ncas comp comparator
 
 * LATCH INPUT LOAD
-xmload_p latch comp vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-xmload_n latch comp 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1
-xcload comp 0 cparasitic C=10f
+* CLK is held low, so the request latch stays transparent and no burst starts.
+xphase vin 0 clk comp pbias g1b g2 g3 g4 phase_gen
+rclk clk 0 1k
 
 .csparam vdd = {vdd}
 .control
-save v(comp) i(vcomp)
+save v(comp) i(vcomp) v(fb) v(vref) v(vout)
+
+* DIVIDER RATIO
+* The string's own capacitance makes FB sag for about 0.5 us after a VOUT step. A short run with
+* the step at 20 ns gives the resistive ratio and the ratio 200 ns after the step, and the step is
+* sized from the latter, so that FB sits at its level while the comparator releases.
+alterparam t_up = 20n
+reset
+tran 0.5n 250n
+meas tran fb_before find v(fb) at=15n
+meas tran vout_before find v(vout) at=15n
+meas tran fb_after find v(fb) at=220n
+meas tran vout_after find v(vout) at=220n
+let ratio = fb_before / vout_before
+let step_ratio = (fb_after - fb_before) / (vout_after - vout_before)
+let vlow_set = 0.590 / ratio
+let vhigh_set = vlow_set + 0.015 / step_ratio
+let vtrip_set = vhigh_set - 0.010 / step_ratio
+echo "divider_ratio = $&ratio"
+echo "step_ratio = $&step_ratio"
+alterparam t_up = 8u
+alterparam vlow = $&vlow_set
+alterparam vhigh = $&vhigh_set
+alterparam vtrip = $&vtrip_set
+reset
 tran 0.5n 16u
+
 let half = vdd / 2
 let low10 = 0.1 * vdd
 let high90 = 0.9 * vdd
@@ -52,6 +78,7 @@ let t_release = 0
 let fall_start = 0
 let fall_end = 0
 let t_trip = 0
+let q_window = 0
 
 meas tran comp_high find v(comp) at=7.9u
 meas tran iq_high avg i(vcomp) from=6u to=7.9u
@@ -60,6 +87,26 @@ meas tran t_release when v(comp)=half fall=1 td=8u
 meas tran fall_start when v(comp)=high90 fall=1 td=8u
 meas tran fall_end when v(comp)=low10 fall=1 td=8u
 meas tran t_trip when v(comp)=half rise=1 td=12u
+meas tran q_window integ i(vcomp) from=7.9u to=15.9u
+
+* LEVELS OF FB
+* Each level is taken where COMP crosses VIN/2, so it is the overdrive that the comparator had.
+let fb_release = 0
+let fb_trip = 0
+meas tran fb_low avg v(fb) from=7.8u to=7.99u
+meas tran vref_level avg v(vref) from=7.8u to=7.99u
+let fb_low_mv = (fb_low - vref_level) * 1e3
+echo "fb_low_mv = $&fb_low_mv"
+if t_release > 8u
+  meas tran fb_release find v(fb) at=$&t_release
+  let overdrive_mv = (fb_release - vref_level) * 1e3
+  echo "overdrive_mv = $&overdrive_mv"
+end
+if t_trip > 12u
+  meas tran fb_trip find v(fb) at=$&t_trip
+  let fb_trip_mv = (fb_trip - vref_level) * 1e3
+  echo "fb_trip_mv = $&fb_trip_mv"
+end
 
 * STEP TIMES
 * Each step is timed from the middle of its 2 ns VOUT edge.
@@ -90,6 +137,16 @@ end
 if iq_high > 0
   let iq_high_na = iq_high * 1e9
   echo "iq_high_na = $&iq_high_na"
+end
+
+* CHARGE OF ONE RELEASE AND ONE TRIP
+* The window holds both edges. The quiet current of each state is taken off for the time spent in it.
+if t_release > 8u
+  if t_trip > 12u
+    let q_quiet = iq_high * (t_release - 7.9u + 15.9u - t_trip) + iq_low * (t_trip - t_release)
+    let q_trip_pc = (q_window - q_quiet) * 1e12
+    echo "q_trip_pc = $&q_trip_pc"
+  end
 end
 rusage time
 .endc

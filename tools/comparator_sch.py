@@ -54,29 +54,43 @@ g.append(('FIRST STAGE',[
  n('M7','X1','D','VSS','4u','4u',1,'mirror at 4 IB, long for matching'),
 ]))
 g.append(('CLAMP OF X',[
- p('M8','VIN','PBIAS','CLH','1u','4u',1,'IB for the clamp reference'),
- n('M9','CLH','CLH','CLM','1u','4u',1,'puts CLH one follower VGS above CLM'),
- n('M10','CLM','CLM','VSS','1u','4u',1,'same density as M6, so CLM tracks D'),
+ p('M8','VIN','PBIAS','CLH','1u','8u',1,'IB/2 for the clamp reference, which nothing else loads'),
+ n('M9','CLH','CLH','CLM','0.5u','4u',1,'puts CLH one follower VGS above CLM'),
+ n('M10','CLM','CLM','VSS','0.5u','4u',1,'same density as M6, so CLM tracks D'),
  n('M11','VIN','CLH','X','0.15u','5u',1,'low clamp, IB/8 at balance, small gate to keep X light'),
  n('M12','X','X','VSS','0.15u','5u',1,'high clamp, IB/8 at balance, small gate to keep X light'),
 ]))
 g.append(('SECOND STAGE',[
- n('M13','Y','X','VSS','1u','1u',1,'4 IB at balance against M14, short to keep X light'),
- p('M14','VIN','PBIAS','Y','2u','2u',1,'4 IB load'),
- n('M15','Y','VREF','VSS','0.5u','20u',1,'below 1 nA, pulls Y low while the bias is off'),
+ n('M13','YC','X','VSS','0.9u','1u',1,'puts the trip a few mV below VREF, well inside the clamp range'),
+ n('M14','Y','SNKH','YC','0.5u','0.6u',1,'cascode, keeps the swing of Y off X'),
+ p('M15','VIN','PBIAS','Y','2u','2.2u',1,'about 4 IB load'),
+ n('M16','Y','VREF','VSS','0.15u','6u',1,'below 1 nA, pulls Y low while the bias is off'),
 ]))
-g.append(('OUTPUT STAGE',[
- p('M16','VIN','Y','Z','0.5u','0.5u',1,'turns on about 0.7 V below VIN'),
- n('M17','Z','Y','Z1','0.3u','0.6u',1,'minimum gate on Y'),
- n('M18','Z1','CLM','VSS','2u','2u',1,'4 IB limit on the fall of Z'),
- p('M19','VIN','Z','W1','0.15u','2u',1,'weak, Z has slow edges'),
- n('M20','W1','Z','VSS','0.15u','2u',1,'weak, Z has slow edges'),
- p('M21','VIN','W1','W2','0.3u','0.5u',1,'taper'),
- n('M22','W2','W1','VSS','0.15u','0.6u',1,'taper'),
- p('M23','VIN','W2','COMP','2u','0.5u',1,'latch input plus 10 fF in under 1 ns'),
- n('M24','COMP','W2','VSS','1u','0.6u',1,'latch input plus 10 fF in under 1 ns'),
+g.append(('DECISION',[
+ p('M17','VIN','Y','Z','0.5u','0.5u',1,'turns on about 0.7 V below VIN, so release needs little swing of Y'),
+ n('M18','Z','Y','Z1','0.3u','0.6u',1,'minimum gate on Y'),
+ n('M19','Z1','SNK','VSS','1u','4u',1,'IB, bounds the current while Y crosses'),
+ n('M20','Z','W1','Z2','0.3u','0.6u',1,'pulls Z down once W1 has switched'),
+ n('M21','Z2','SNK','VSS','4u','1u',1,'16 IB, bounds the fight with M17 at release'),
+]))
+g.append(('FIRST INVERTER',[
+ p('M22','VIN','Z','W1','0.6u','0.5u',1,'strong, switches while Z is near VIN'),
+ n('M23','W1','Z','W1N','0.15u','0.6u',1,'minimum'),
+ n('M24','W1N','SNK','VSS','8u','1u',1,'32 IB, bounds the crowbar while Z falls'),
+]))
+g.append(('OUTPUT',[
+ p('M25','VIN','W1','W2','0.5u','0.5u',1,'taper'),
+ n('M26','W2','W1','VSS','0.15u','1u',1,'long, W1 ends its fall on a bounded sink'),
+ p('M27','VIN','W2','COMP','1u','0.5u',1,'latch input plus wire in about 1 ns'),
+ n('M28','COMP','W2','VSS','0.5u','0.6u',1,'latch input plus wire in about 1 ns'),
+]))
+g.append(('SINK REFERENCE',[
+ p('M29','VIN','PBIAS','SNKH','0.5u','8u',1,'IB/4, apart from CLM so that the sinks cannot kick the clamps'),
+ n('M30','SNKH','SNKH','SNK','0.25u','4u',1,'cascode gate for M14, one VGS above SNK'),
+ n('M31','SNK','SNK','VSS','0.25u','4u',1,'4 IB per square, as CLM'),
 ]))
 g.append(('WIRE LOADS',[
  cp('C1','X','VSS','2f','wire estimate'), cp('C2','Y','VSS','2f','wire estimate'), cp('C3','Z','VSS','2f','wire estimate'),
+ cp('C4','W1','VSS','2f','wire estimate'),
 ]))
 emit(ports,g,sys.argv[1])

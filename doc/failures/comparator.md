@@ -19,3 +19,38 @@
 
 - Cause: Z falls at about 10 V/us (4 IB into a few fF), so a 0.3 um first inverter drew up to 21 uA and about 1.1 pC per trip at tt.
 - Fix so far: we made the first inverter 0.15/2 um and the second one smaller, which brought it to 0.33 pC at tt. This is still above the 0.1 pC per burst that the comparator output and the latch input share.
+
+## Converter current 590 nA against 400 nA
+
+- Cause: between bursts Y follows the slow droop of FB, so every device gated by Y conducted for about a microsecond. The PMOS of the output stage fought a 4 IB pull-down, and the first inverter saw the slow fall of Z and drew up to 2 uA.
+- Fix: Y now only drives M17, a PMOS whose fight is bounded by an IB sink, and M18 in series with that sink. Once the first inverter has switched, M20 pulls Z down through a 16 IB sink, and the first inverter's own pull-down is bounded at 32 IB. The converter run at tt, 3.0 V, 10 uA went from 587 to 398 nA with the sinks on CLM.
+
+## Low trip threshold on Y made the release slow
+
+- Cause: a decision stage with an NMOS on Y trips early, but after a burst Y has to fall from VIN to about 0.7 V. Release was 245 ns at tt and over 300 ns at slow in a comparator-only run with a 10 mV FB sawtooth.
+- Fix: we kept the threshold about 0.7 V below VIN and cascoded the second-stage input (M14), so that the swing of Y no longer reaches X through the gate-drain capacitance of M13.
+
+## Sinks on CLM moved the clamps of X
+
+- Cause: the 16 IB and 32 IB sinks hung on CLM, and the cascode of M13 on CLH. At each edge of COMP their drains kicked CLM by about 15 mV and CLH by 25 to 50 mV, and at IB/2 the clamp reference takes more than a microsecond to recover. The low clamp of X then sat deeper while COMP was high, which acted as hysteresis: at 2.7 V the release after the second burst came too late, and 7 of 10 calls at tt needed 3 bursts. With the bias generator as it is now, the same version also stopped ngspice at slow, 2.7 V ("timestep too small", node xbias.nbias).
+- Fix: the sinks and the cascode gate have a reference of their own (M29 to M31, IB/4), and CLH and CLM load only the clamps. 100 pF on CLH and CLM in a replay of the same FB waveform gave the same result. The converter at 2.7 V, tt, then needs 2 bursts per call and the slow run reaches its end.
+
+## 100 fF of MIM on the sink reference
+
+- Cause: caps of 8 x 8 um from SNK and SNKH to VSS were tried to stop the kicks. The bursts at slow, 2.7 V, stayed at 3 in 6 of 11 calls, and the converter run at tt stopped at 16.5 us of 40.
+- Fix: we removed the caps and keep SNK and SNKH apart from swinging tracks in the layout instead.
+
+## Wire capacitance after extraction
+
+- Cause: the first layout placed every net on its own full-length track in one channel. Extraction gave 10 to 15 fF on X, Y, Z and W1 against the 2 fF estimates, and COMP coupled 2.6 fF into SNK, which kicked it by about 100 mV and left W1 stuck half way for a microsecond (0.87 uA quiescent at slow). Release on the extracted netlist was 449, 581 and 402 ns at tt, slow and fast.
+- Fix so far: nets whose spans do not overlap share a track height, SNK, SNKH, CLH, CLM and X never run beside a swinging track, X has no neighbour at all, the decision stage and its PMOS sit in the same row, and diode gates join their drains on Metal1. X is now 6.4 fF and Y 7.0 fF of wiring, and release is 240, 322 and 190 ns. At slow each fF on X costs about 16 ns and each fF on Y about 10 ns, so the slow corner still misses 250 ns.
+
+## Layout DRC on the first GDS
+
+- Cause: M1.b at the 0.15 um devices, whose strips the generator places 0.03 um further out than at 0.3 um and more; M3.b between via pads on neighbouring tracks at a pitch of 0.5 um; M4.b where a rail stub ran beside a strip; NW.e1 where the n+ tie sat 0.53 um from the edge of its well.
+- Fix: the strip offset follows the width, tracks are 0.55 um apart and as wide as the pads, rail stubs sit in the gaps between devices, and the ties keep 0.83 um inside the wells.
+
+## Release bench: FB lands short of the step
+
+- Cause: the string's own capacitance makes FB sag by about 0.8 mV within 0.5 us of a VOUT step, so a step sized from the resistive ratio gave 4.2 mV of overdrive at release instead of 5 mV.
+- Fix: a 250 ns run with the step at 20 ns gives the ratio 200 ns after the step, and the bench sizes its steps from that. The overdrive at release is now 4.9 to 5.0 mV at every corner.

@@ -40,3 +40,15 @@
   converter run converged.
 - Open. The trim should refuse a run whose operating point failed, and start from a state that does
   not need the operating point to find the running bias.
+
+## ngspice stopped again with the rebuilt comparator
+
+- With the comparator's new output stage and the drawn bias generator, the converter stopped with
+  "Timestep too small ... trouble with node clk" at 23.4 us in the fast run at 3.0 V and at 35.8 us in
+  the typical run at 2.7 V. The fast run went through with the schematic bias generator, and with the
+  first cut's comparator on the drawn one, so no single block was at fault.
+- We replayed the fast run to 26 us with one option changed at a time. An rshunt of 1e11 ohm stopped
+  too. A vntol of 1e-7 reached 26 us but stopped at 49.6 us in the whole run. An abstol of 1e-12 and a
+  gmin of 1e-13 each carried both failing runs to their ends.
+- Every configuration now uses abstol=1e-12, the tighter of the two, which is also more accurate for
+  the nA currents of the bias and the comparator. A run that stops still fails its rows.
