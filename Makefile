@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= converter
 PYTHON ?= python3
 
-.PHONY: all netlist layout bench test signoff clean plot crossings
+.PHONY: all netlist layout bench test signoff clean plot plot-layout crossings
 
 all: netlist
 
@@ -63,3 +63,7 @@ crossings: netlist layout
 	        signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner; \
 	    done; \
 	done 2>&1 | tee build/crossings.txt
+
+# The drawn core as one PNG, from the GDS of the last `make layout`
+plot-layout: layout
+	$(KLAYOUT_PYTHON) tools/plot_layout.py doc/core_layout.png build/layout/comparator.gds build/layout/bias_gen.gds build/layout/divider.gds

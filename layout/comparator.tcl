@@ -111,13 +111,12 @@ proc to_track {net x y row} {
 set quiet {X CLH CLM SNK SNKH}
 set noisy {Y YC Z W1 W2 COMP}
 set apart {{Y Z} {Z W1} {W1 W2} {W2 COMP}}
-# X has no neighbour at all, as each fF on it adds about 15 ns to the release at the slow corner.
+# X has no neighbour at all, as each fF on it adds about 16 ns to the release at the slow corner.
 set alone {X}
 set order {X D D1 X1 NCAS TAIL VREF FB PBIAS CLH CLM SNK SNKH YC Y Z W1 W2 COMP VIN}
 
 proc assign_tracks {} {
     global reach order quiet noisy apart alone track track_pitch track_y0 levels
-    set spans {}
     foreach net $order {
         set xs [lsort -real $reach($net)]
         set span($net) [list [expr {[lindex $xs 0] - 0.6}] [expr {[lindex $xs end] + 0.6}]]
@@ -267,11 +266,11 @@ proc rows {} {
     global top_right bottom_right island_left island_right island_tap
     set cursor(bottom) 0.0
     set cursor(top) 0.0
+
     # BOTTOM ROW
     # Cascodes and mirror are interdigitated ABAB, each device drawn as two fingers of half width.
     # The clamps and the second-stage input sit between the two cascode pairs, under the drains of
-    # the input pair, which keeps X short. The decision stage sits under its PMOS. Nets marked ~
-    # join two neighbours on Metal1.
+    # the input pair, which keeps X short. Nets marked ~ join two neighbours on Metal1.
     mos bottom n 1 2 {D1 NCAS D}
     mos bottom n 1 2 {X1 NCAS X}
     mos bottom n 0.15 5 {RAIL ^X X}

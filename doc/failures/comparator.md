@@ -33,17 +33,18 @@
 ## Sinks on CLM moved the clamps of X
 
 - Cause: the 16 IB and 32 IB sinks hung on CLM, and the cascode of M13 on CLH. At each edge of COMP their drains kicked CLM by about 15 mV and CLH by 25 to 50 mV, and at IB/2 the clamp reference takes more than a microsecond to recover. The low clamp of X then sat deeper while COMP was high, which acted as hysteresis: at 2.7 V the release after the second burst came too late, and 7 of 10 calls at tt needed 3 bursts. With the bias generator as it is now, the same version also stopped ngspice at slow, 2.7 V ("timestep too small", node xbias.nbias).
-- Fix: the sinks and the cascode gate have a reference of their own (M29 to M31, IB/4), and CLH and CLM load only the clamps. 100 pF on CLH and CLM in a replay of the same FB waveform gave the same result. The converter at 2.7 V, tt, then needs 2 bursts per call and the slow run reaches its end.
+- Fix: the sinks and the cascode gate have a reference of their own (M29 to M31, IB/4), and CLH and CLM load only the clamps. In a replay of the converter's FB waveform, 100 pF on CLH and CLM also moved the release to the second burst, which confirmed the cause. On the schematic the converter at 2.7 V, tt, then needs at most 2 bursts per call, and the slow run reaches its end, although 5 of its 11 calls still need 3 bursts.
 
 ## 100 fF of MIM on the sink reference
 
-- Cause: caps of 8 x 8 um from SNK and SNKH to VSS were tried to stop the kicks. The bursts at slow, 2.7 V, stayed at 3 in 6 of 11 calls, and the converter run at tt stopped at 16.5 us of 40.
+- Cause: caps of 8 x 8 um from SNK and SNKH to VSS were tried to stop the kicks. The bursts at slow, 2.7 V, stayed at 3 in 6 of 11 calls, and the converter run at tt stopped at 29.3 us of 40.
 - Fix: we removed the caps and keep SNK and SNKH apart from swinging tracks in the layout instead.
 
 ## Wire capacitance after extraction
 
 - Cause: the first layout placed every net on its own full-length track in one channel. Extraction gave 10 to 15 fF on X, Y, Z and W1 against the 2 fF estimates, and COMP coupled 2.6 fF into SNK, which kicked it by about 100 mV and left W1 stuck half way for a microsecond (0.87 uA quiescent at slow). Release on the extracted netlist was 449, 581 and 402 ns at tt, slow and fast.
 - Fix so far: nets whose spans do not overlap share a track height, SNK, SNKH, CLH, CLM and X never run beside a swinging track, X has no neighbour at all, the decision stage and its PMOS sit in the same row, and diode gates join their drains on Metal1. X is now 6.4 fF and Y 7.0 fF of wiring, and release is 240, 322 and 190 ns. At slow each fF on X costs about 16 ns and each fF on Y about 10 ns, so the slow corner still misses 250 ns.
+- Open. With the extracted comparator the converter at 3.0 V draws 425 nA at tt (57.1%) and 297 nA at slow (58.3%), and needs 2 bursts in every call at tt. At slow, 2.7 V, calls need 3 or 4 bursts, because the trip comes about 5.7 mV below VREF. At fast, 3.0 V, ngspice stopped at 30.2 us with "timestep too small" at node xbias.nbias, while the comparator drew 2 uA just before a trip. Release at the slow corner needs either less capacitance on X and Y than this layout style gives (about 3 fF each) or more tail current.
 
 ## Layout DRC on the first GDS
 
