@@ -119,12 +119,17 @@ the failing case as it was measured on the schematic, and the repair that the de
      - serious
      - Switches and final drivers at half width, a longer latch keeper, and a comparator output stage
        whose currents are bounded while its input crosses (``doc/efficiency.md`` lists each step).
+       Schematic comparator with the drawn bias generator and divider: 58.9% at tt and 62.0% at
+       slow. Open at fast, where ngspice stops in the run (54.8% with every block as schematic).
      - ``efficiency_extracted`` at every corner, ``efficiency`` at tt.
    * - F2
      - The comparator had no regenerative output stage. Its trip drew 0.2 to 0.3 pC of crowbar, and
        its late trip gave 3 bursts a call at 2.7 V at tt and slow.
      - serious
-     - Output stage rebuilt, see ``doc/failures/comparator.md``.
+     - Output stage rebuilt so that every device gated by the slow second-stage output sits in a path
+       bounded near IB, with its own sink reference (``doc/failures/comparator.md``). Trip charge
+       0.16 to 0.28 pC on the release bench, still above 0.1 pC. Open: 3 bursts in some calls at
+       2.7 V at every corner, and the first extraction misses release at slow.
      - ``comparator_release`` prints ``q_trip_pc``; row ``bursts_per_call`` at 2.7 and 3.3 V.
    * - F3
      - ``comparator_release`` and ``phases`` picked 0.69, 1 or 1.69 times IB from the supply voltage,
@@ -146,7 +151,8 @@ the failing case as it was measured on the schematic, and the repair that the de
      - ``tests/test_trim.py`` (refused logs, missing log); ``trim`` on every corner and sample.
    * - F5
      - CI took about 40 minutes and 310 CPU-minutes, 77% of it in the trim.
-     - moderate
+     - moderate (open: the clean-clone run of this version took 54 minutes and 341 CPU-minutes, 238
+       of them in the trim, because every trim run now ramps VIN and waits 20 us for NCAS to settle)
      - A larger TMAX does not help: a converter run took 155 s with a 50 ns TMAX against 159 s with
        5 ns, because the clock's breakpoints set the step. The trim runs end one and a half periods
        after their window and are repeated longer only when that was short, and the heavy-load

@@ -38,38 +38,64 @@ PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's
 
 ## Results
 
-Every figure below comes from the schematic netlists (with estimated wire loads), in the full
-`signoff run signoff/gersc.toml` of this version. Corners are typical (tt, 3.0 V, 27 C), slow
-(ss, 2.7 V, 0 C, rhigh and MIM worst case) and fast (ff, 3.3 V, 70 C, best case), and the supply of a
-row overrides the corner's where the row names one.
+The figures below come from `bash .ci/run` on a clean clone of this version (the converter benches at
+the commit before the start-up bench was shortened to 60 us, with the same circuits). In the
+converter benches the bias generator and the divider are their extracted layouts, and the comparator,
+phase generator and power stage are schematics with estimated wire loads. Corners are typical (tt,
+3.0 V, 27 C), slow (ss, 2.7 V, 0 C, rhigh and MIM worst case) and fast (ff, 3.3 V, 70 C, best case),
+and the supply of a row overrides the corner's where the row names one.
 
-| Row | Limit | Figure (schematic) | Worst case | Status |
-|---|---|---|---|---|
-| Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.0971 V | | met |
-| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0960 to 1.0982 V | fast, 2.7 V | met |
-| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 56.4% | | met |
-| Efficiency with the core extracted | at least 52% | | | not built |
-| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 34.1% | | missed |
-| Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.62 uA | | met |
-| Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 16.1 to 25.9 mV | fast, 3.3 V | met |
-| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 20.9 mV | | met |
-| Start-up from zero to within 2%, 10 uA | at most 50 us | 18.3 to 27.1 us | slow | met |
-| Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 3.7 us | slow, 10 us ramp | met |
-| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 3 corners by 5 samples | within 20 mV | -3.0 to +7.6 mV in 14 samples | tt sample 3 | open, tt sample 5 gives no figure (its operating point fails) |
-| Trim insertions | at most 2 | 1 or 2 in 14 samples | slow sample 1 | open, as above |
-| Model against transistors | within 4 points | | | not built |
-| Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 3 | tt and slow, 2.7 V | missed |
-| Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.15 V | fast | met |
-| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 98 to 203 ns | slow | met |
-| FB settling to 95% of a step (own row) | at most 100 ns | 2.1 ns | slow | met |
-| Phase 1 length (own row) | 80 to 150 ns | 84.6 to 125.4 ns | fast | met |
-| Dead times (own rows) | 5 to 15 ns | 7.2 to 8.1 ns | tt | met |
-| S2 before S1, S4 before S3 (own rows) | at least 0.5 ns | 1.01 to 1.20 ns | fast | met |
+| Row | Limit | Figure | Worst case | Margin | Status |
+|---|---|---|---|---|---|
+| Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.0998 V | | 37 mV | met |
+| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0985 to 1.1016 V | slow, 2.7 V | 36 mV | met |
+| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 58.9% | | 3.9 points | met |
+| Efficiency, 3.0 V, 10 uA, bias generator and divider extracted | at least 52% | 58.9% (tt), 62.0% (slow) | fast: no figure | | open, ngspice stops at fast |
+| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 35.9% | | -4.1 points | missed |
+| Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.60 uA | | 0.40 uA | met |
+| Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 15.7 to 24.9 mV | fast, 3.3 V | 25 mV | met |
+| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 24.7 mV | | 5.3 mV | met |
+| Start-up from zero to within 2%, 10 uA | at most 50 us | 20.6 to 27.6 us (tt 23.3 us from the 60 us run) | slow | 22 us | met |
+| Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 6.8 us | slow, 10 us ramp | 3.2 us | met |
+| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -8.5 to +8.8 mV in 8 samples | slow sample 3 | 11 mV | open, 7 samples stop ngspice |
+| Trim insertions | at most 2 | 1 in 8 samples | | 1 | open, as above |
+| Model against transistors | within 4 points | | | | not built |
+| Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 3 | every corner, 2.7 V | -1 | missed |
+| Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.14 V | fast | 0.09 V | met |
+| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 123 to 216 ns | slow | 34 ns | met |
+| FB settling to 95% of a step (own row) | at most 100 ns | 2.1 to 2.2 ns | fast | 98 ns | met |
+| Phase 1 length (own row) | 80 to 150 ns | 86.9 to 139.2 ns | fast | 6.9 ns | met |
+| Bias loop overshoot on a step (own row) | at most 10% | under 0.003% | | | met |
 
-The open and unbuilt items are listed with their reasons in `signoff/pending`. The waveform below
-is the typical converter run of the same sign-off (schematic, tt, 3.0 V, 10 uA, code 8).
+The drawn blocks' own configurations pass (bias generator and divider, zero DRC errors, LVS match,
+rows on their extracted netlists). The efficiency steps that brought the typical corner from 56.4% to
+58.9% are in `doc/efficiency.md`. The open and unbuilt items are listed with their reasons in
+`signoff/pending`. The waveform below is the typical converter run of the first cut's sign-off
+(schematic, tt, 3.0 V, 10 uA, code 8); it has not been redrawn for this version.
 
 ![VOUT, COMP and G2 at the typical corner](doc/converter_tt_3v0_10ua.png)
+
+## Layout
+
+The comparator, the bias generator and the trim divider are the drawn core. Each is one Magic Tcl
+script in `layout/` that places the kit's device generators and wires them, and each has its own
+analog configuration (`signoff/bias_gen.toml`, `signoff/divider.toml`) with zero DRC errors, an LVS
+match and a row on its extracted netlist. The converter benches simulate the drawn bias generator
+and divider extracted. The comparator is drawn as a first cut but not used yet, as `signoff/pending`
+says.
+
+| Block | Area | Matching |
+|---|---|---|
+| bias generator | 34,779 um2 | K = 8 pair in units around M3, mirror devices side by side |
+| divider | 10,967 um2 | equal units in string order with a dummy at both ends |
+| comparator | not in the sign-off yet | input pair common-centroid with dummies |
+
+The latch-up rule LU.b and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR are rules of
+the kit's KLayout decks, which signoff's DRC runs on every drawn block. The project writes no script
+of its own that repeats them, so they are judged only by the `drc` item of each block's
+configuration.
+
+![Drawn core: comparator first cut, bias generator, divider](doc/core_layout.png)
 
 ## Use
 
@@ -82,25 +108,30 @@ The tests:
     make test
 
 `make netlist` types out the schematics from `tools/` and netlists them into `build/netlist/`.
-`make signoff` runs the whole sign-off, which took about 40 minutes on 8 cores (about 310 minutes
-of CPU, three quarters of it in the trim bench).
+`make layout` runs the Magic scripts in `layout/` into `build/layout/`, and `make plot-layout`
+draws `doc/core_layout.png` from them. `make signoff` runs the whole sign-off of the converter, and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
+outside CI (results in `doc/crossings.md`). The clean-clone run of `.ci/run` took 54 minutes on
+8 cores and 341 CPU-minutes, 238 of them in the trim bench, against an aim of 30 minutes.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command, with ngspice, xschem and the IHP SG13G2 PDK
-under `$PDK_ROOT`. `.ci/run` builds everything from source, runs `make test` and then
-`signoff run` on each configuration in `signoff/`. The last line of a sign-off run is its verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+The project needs `signoff`, the sign-off command, with ngspice, xschem, Magic, the klayout Python
+module (`$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` builds everything from source, runs `make test` and then
+`signoff run` on each configuration in `signoff/`: `gersc.toml` for the whole converter and one
+analog configuration for each drawn block. The last line of a sign-off run is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`, with its reason.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells, typed out from the device lists in `tools/` |
+| `xschem/` | leaf cells, typed out from the device lists in `tools/` (the power stage by hand) |
+| `layout/` | Magic Tcl scripts of the drawn core: comparator, bias generator, divider |
 | `spice/gersc.spice` | hand-written top level |
 | `benches/` | ngspice testbenches, one per figure group |
 | `gersc/` | measurements, production trim and CPU-time report, in Python |
 | `tests/` | pytest tests of the measurements and the trim |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failure notes |
+| `doc/` | design review, efficiency steps, design failure notes, core layout plot |

@@ -32,3 +32,15 @@ tt, and a keeper in the request latch fought the clearing PMOS for 74 fC while D
 | first cut | 60.3% | 56.4% | 52.4% |
 | 1. switches at half width (S1 8 um, S2 4 um, S3 1.5 um, S4 6 um), latch keeper 4 um long | 61.1% | 57.2% | 53.0% |
 | 2. final drivers at half width, phase-1 timer capacitor 13 fF for the real bias | 61.2% | 57.4% | 53.2% |
+| 3. comparator output stage with bounded currents (`doc/failures/comparator.md`), bias generator and divider extracted | 62.0% | 58.9% | no figure |
+
+Step 3 comes from the clean-clone CI run of this version. Its fast run stopped ngspice at 22.8 us
+(`doc/failures/converter.md`). The same circuit with the bias generator's schematic gave 54.8% at fast
+(`signoff sim ... converter --corner fast --schematic`, comparator without wire estimates), so the fast
+corner stands near 55% but not over it. These are three recorded attempts at 55% at fast. The next
+candidates are the bias generator's legs at half current, which would save about 40 nA at fast, and
+gate lines shorter than the 100 um that the estimates assume, once the power stage is drawn.
+
+The comparator in step 3 draws 419 nA at tt and 3.0 V in the converter on the schematic (from the
+per-block supply split), against 588 nA in the first cut. On its first extraction it drew 425 nA at
+tt, but its release at slow grew to 322 ns, so it is not yet used extracted.
