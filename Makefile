@@ -30,7 +30,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl $(wildcard tools/resistor_layers.py)
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl $(wildcard tools/resistor_layers.py)
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.magic.log 2>&1
 	@test -s $@ || { echo "layout: $< wrote no $@, see build/layout/$*.magic.log" >&2; exit 1; }
