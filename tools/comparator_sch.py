@@ -69,9 +69,7 @@ g.append(('SECOND STAGE',[
 g.append(('DECISION',[
  p('M17','VIN','Y','Z','0.5u','0.5u',1,'turns on about 0.7 V below VIN, so release needs little swing of Y'),
  n('M18','Z','Y','Z1','0.3u','0.6u',1,'minimum gate on Y'),
- n('M19','Z1','SNK','VSS','1u','4u',1,'IB, bounds the current while Y crosses'),
- n('M20','Z','W1','Z2','0.3u','0.6u',1,'pulls Z down once W1 has switched'),
- n('M21','Z2','SNK','VSS','4u','1u',1,'16 IB, bounds the fight with M17 at release'),
+ n('M19','Z1','SNK','VSS','4u','4u',1,'4 IB, bounds the current while Y crosses, sets the fall of Z'),
 ]))
 g.append(('FIRST INVERTER',[
  p('M22','VIN','Z','W1','0.6u','0.5u',1,'strong, switches while Z is near VIN'),

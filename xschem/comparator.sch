@@ -123,101 +123,89 @@ C {lab_pin.sym} 220 720 0 0 {name=l69 lab=Z}
 C {lab_pin.sym} 180 750 0 0 {name=l70 lab=Y}
 C {lab_pin.sym} 220 780 0 0 {name=l71 lab=Z1}
 C {lab_pin.sym} 220 750 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 750 0 0 {name=M19 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="IB, bounds the current while Y crosses"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 750 0 0 {name=M19 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="4 IB, bounds the current while Y crosses, sets the fall of Z"}
 C {lab_pin.sym} 420 720 0 0 {name=l73 lab=Z1}
 C {lab_pin.sym} 380 750 0 0 {name=l74 lab=SNK}
 C {lab_pin.sym} 420 780 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 420 750 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 750 0 0 {name=M20 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="pulls Z down once W1 has switched"}
-C {lab_pin.sym} 620 720 0 0 {name=l77 lab=Z}
-C {lab_pin.sym} 580 750 0 0 {name=l78 lab=W1}
-C {lab_pin.sym} 620 780 0 0 {name=l79 lab=Z2}
-C {lab_pin.sym} 620 750 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 750 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="16 IB, bounds the fight with M17 at release"}
-C {lab_pin.sym} 820 720 0 0 {name=l81 lab=Z2}
-C {lab_pin.sym} 780 750 0 0 {name=l82 lab=SNK}
-C {lab_pin.sym} 820 780 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 820 750 0 0 {name=l84 lab=VSS}
 T {FIRST INVERTER} -20 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=M22 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="strong, switches while Z is near VIN"}
-C {lab_pin.sym} 20 970 0 0 {name=l85 lab=VIN}
-C {lab_pin.sym} -20 1000 0 0 {name=l86 lab=Z}
-C {lab_pin.sym} 20 1030 0 0 {name=l87 lab=W1}
-C {lab_pin.sym} 20 1000 0 0 {name=l88 lab=VIN}
+C {lab_pin.sym} 20 970 0 0 {name=l77 lab=VIN}
+C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=Z}
+C {lab_pin.sym} 20 1030 0 0 {name=l79 lab=W1}
+C {lab_pin.sym} 20 1000 0 0 {name=l80 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=M23 l=0.6u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 220 970 0 0 {name=l89 lab=W1}
-C {lab_pin.sym} 180 1000 0 0 {name=l90 lab=Z}
-C {lab_pin.sym} 220 1030 0 0 {name=l91 lab=W1N}
-C {lab_pin.sym} 220 1000 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 220 970 0 0 {name=l81 lab=W1}
+C {lab_pin.sym} 180 1000 0 0 {name=l82 lab=Z}
+C {lab_pin.sym} 220 1030 0 0 {name=l83 lab=W1N}
+C {lab_pin.sym} 220 1000 0 0 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=M24 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="32 IB, bounds the crowbar while Z falls"}
-C {lab_pin.sym} 420 970 0 0 {name=l93 lab=W1N}
-C {lab_pin.sym} 380 1000 0 0 {name=l94 lab=SNK}
-C {lab_pin.sym} 420 1030 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 420 1000 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 420 970 0 0 {name=l85 lab=W1N}
+C {lab_pin.sym} 380 1000 0 0 {name=l86 lab=SNK}
+C {lab_pin.sym} 420 1030 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 420 1000 0 0 {name=l88 lab=VSS}
 T {OUTPUT} -20 1150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1250 0 0 {name=M25 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="taper"}
-C {lab_pin.sym} 20 1220 0 0 {name=l97 lab=VIN}
-C {lab_pin.sym} -20 1250 0 0 {name=l98 lab=W1}
-C {lab_pin.sym} 20 1280 0 0 {name=l99 lab=W2}
-C {lab_pin.sym} 20 1250 0 0 {name=l100 lab=VIN}
+C {lab_pin.sym} 20 1220 0 0 {name=l89 lab=VIN}
+C {lab_pin.sym} -20 1250 0 0 {name=l90 lab=W1}
+C {lab_pin.sym} 20 1280 0 0 {name=l91 lab=W2}
+C {lab_pin.sym} 20 1250 0 0 {name=l92 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1250 0 0 {name=M26 l=1u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="long, W1 ends its fall on a bounded sink"}
-C {lab_pin.sym} 220 1220 0 0 {name=l101 lab=W2}
-C {lab_pin.sym} 180 1250 0 0 {name=l102 lab=W1}
-C {lab_pin.sym} 220 1280 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 220 1250 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 220 1220 0 0 {name=l93 lab=W2}
+C {lab_pin.sym} 180 1250 0 0 {name=l94 lab=W1}
+C {lab_pin.sym} 220 1280 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 220 1250 0 0 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1250 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="latch input plus wire in about 1 ns"}
-C {lab_pin.sym} 420 1220 0 0 {name=l105 lab=VIN}
-C {lab_pin.sym} 380 1250 0 0 {name=l106 lab=W2}
-C {lab_pin.sym} 420 1280 0 0 {name=l107 lab=COMP}
-C {lab_pin.sym} 420 1250 0 0 {name=l108 lab=VIN}
+C {lab_pin.sym} 420 1220 0 0 {name=l97 lab=VIN}
+C {lab_pin.sym} 380 1250 0 0 {name=l98 lab=W2}
+C {lab_pin.sym} 420 1280 0 0 {name=l99 lab=COMP}
+C {lab_pin.sym} 420 1250 0 0 {name=l100 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1250 0 0 {name=M28 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="latch input plus wire in about 1 ns"}
-C {lab_pin.sym} 620 1220 0 0 {name=l109 lab=COMP}
-C {lab_pin.sym} 580 1250 0 0 {name=l110 lab=W2}
-C {lab_pin.sym} 620 1280 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 620 1250 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 620 1220 0 0 {name=l101 lab=COMP}
+C {lab_pin.sym} 580 1250 0 0 {name=l102 lab=W2}
+C {lab_pin.sym} 620 1280 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 620 1250 0 0 {name=l104 lab=VSS}
 T {SINK REFERENCE} -20 1400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=M29 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="IB/4, apart from CLM so that the sinks cannot kick the clamps"}
-C {lab_pin.sym} 20 1470 0 0 {name=l113 lab=VIN}
-C {lab_pin.sym} -20 1500 0 0 {name=l114 lab=PBIAS}
-C {lab_pin.sym} 20 1530 0 0 {name=l115 lab=SNKH}
-C {lab_pin.sym} 20 1500 0 0 {name=l116 lab=VIN}
+C {lab_pin.sym} 20 1470 0 0 {name=l105 lab=VIN}
+C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=PBIAS}
+C {lab_pin.sym} 20 1530 0 0 {name=l107 lab=SNKH}
+C {lab_pin.sym} 20 1500 0 0 {name=l108 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=M30 l=4u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="cascode gate for M14, one VGS above SNK"}
-C {lab_pin.sym} 220 1470 0 0 {name=l117 lab=SNKH}
-C {lab_pin.sym} 180 1500 0 0 {name=l118 lab=SNKH}
-C {lab_pin.sym} 220 1530 0 0 {name=l119 lab=SNK}
-C {lab_pin.sym} 220 1500 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 220 1470 0 0 {name=l109 lab=SNKH}
+C {lab_pin.sym} 180 1500 0 0 {name=l110 lab=SNKH}
+C {lab_pin.sym} 220 1530 0 0 {name=l111 lab=SNK}
+C {lab_pin.sym} 220 1500 0 0 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=M31 l=4u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="4 IB per square, as CLM"}
-C {lab_pin.sym} 420 1470 0 0 {name=l121 lab=SNK}
-C {lab_pin.sym} 380 1500 0 0 {name=l122 lab=SNK}
-C {lab_pin.sym} 420 1530 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 420 1500 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 420 1470 0 0 {name=l113 lab=SNK}
+C {lab_pin.sym} 380 1500 0 0 {name=l114 lab=SNK}
+C {lab_pin.sym} 420 1530 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 420 1500 0 0 {name=l116 lab=VSS}
 T {WIRE LOADS} -20 1650 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C1 C=2f model=cparasitic spiceprefix=X
 comment="wire estimate"}
-C {lab_pin.sym} 0 1720 0 0 {name=l125 lab=X}
-C {lab_pin.sym} 0 1780 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=X}
+C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 200 1750 0 0 {name=C2 C=2f model=cparasitic spiceprefix=X
 comment="wire estimate"}
-C {lab_pin.sym} 200 1720 0 0 {name=l127 lab=Y}
-C {lab_pin.sym} 200 1780 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 200 1720 0 0 {name=l119 lab=Y}
+C {lab_pin.sym} 200 1780 0 0 {name=l120 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 1750 0 0 {name=C3 C=2f model=cparasitic spiceprefix=X
 comment="wire estimate"}
-C {lab_pin.sym} 400 1720 0 0 {name=l129 lab=Z}
-C {lab_pin.sym} 400 1780 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 400 1720 0 0 {name=l121 lab=Z}
+C {lab_pin.sym} 400 1780 0 0 {name=l122 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1750 0 0 {name=C4 C=2f model=cparasitic spiceprefix=X
 comment="wire estimate"}
-C {lab_pin.sym} 600 1720 0 0 {name=l131 lab=W1}
-C {lab_pin.sym} 600 1780 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 600 1720 0 0 {name=l123 lab=W1}
+C {lab_pin.sym} 600 1780 0 0 {name=l124 lab=VSS}
