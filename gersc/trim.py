@@ -12,7 +12,12 @@ CODES = 16
 TOLERANCE = 0.004        # V, verified error that passes without a second insertion
 TRIM_VDD = 3.0
 TRIM_TEMP = 27
-TRIM_LOADS = (1e-6, 10e-6)
+TRIM_LOAD = 10e-6
+# The mean output at 1 uA sits 6.5 to 8.0 mV above the mean at 10 uA (3.0 V, code 8, trim runs at tt
+# and fast), so the trim aims the 10 uA mean half of that below the target to centre the load range.
+LOAD_OFFSET = 0.0035     # V
+AIM = TARGET - LOAD_OFFSET
+CHECK_LOADS = (1e-6, 10e-6)
 CHECK_VDD = (2.7, 3.3)
 CHECK_TEMPS = {"tt": (27,), "slow": (0,), "fast": (70,)}
 SPARE_PERIODS = (1.4, 3.2)
@@ -48,9 +53,9 @@ rusage time
 """
 
 
-def code_for(mean_output, code, step=STEP):
-    """Code that moves the mean output to the target, within the trim's reach."""
-    return max(0, min(CODES - 1, code + round((TARGET - mean_output) / step)))
+def code_for(mean_output, code, step=STEP, aim=TARGET):
+    """Code that moves the mean output to aim, within the trim's reach."""
+    return max(0, min(CODES - 1, code + round((aim - mean_output) / step)))
 
 
 def worst(errors):
@@ -141,15 +146,18 @@ class Tester:
 def production_trim(tester):
     """Returns the programmed code and the insertions used (3 when two were not enough)."""
 
+    measured = {}
+
     def mean_at(code):
-        means = [tester.measure(TRIM_VDD, TRIM_TEMP, iload, code) for iload in TRIM_LOADS]
-        return sum(means) / len(means)
+        if code not in measured:
+            measured[code] = tester.measure(TRIM_VDD, TRIM_TEMP, TRIM_LOAD, code)
+        return measured[code]
 
     # FIRST INSERTION
     middle = mean_at(MID_CODE)
-    code = code_for(middle, MID_CODE)
+    code = code_for(middle, MID_CODE, aim=AIM)
     verified = mean_at(code)
-    if abs(verified - TARGET) <= TOLERANCE:
+    if abs(verified - AIM) <= TOLERANCE:
         return code, 1
 
     # SECOND INSERTION
@@ -158,9 +166,9 @@ def production_trim(tester):
     step = (verified - middle) / (code - MID_CODE) if code != MID_CODE else STEP
     if step <= 0.2 * STEP:
         step = STEP
-    code = code_for(verified, code, step)
+    code = code_for(verified, code, step, aim=AIM)
     verified = mean_at(code)
-    return code, 2 if abs(verified - TARGET) <= TOLERANCE else 3
+    return code, 2 if abs(verified - AIM) <= TOLERANCE else 3
 
 
 def main():
@@ -179,7 +187,7 @@ def main():
     try:
         code, insertions = production_trim(tester)
         errors = [tester.measure(vdd, temp, iload, code) - TARGET
-                  for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD for iload in TRIM_LOADS]
+                  for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD for iload in CHECK_LOADS]
         error = worst(errors)
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -5,15 +5,19 @@ from gersc.measure import MeasureError
 
 
 class FakeTester:
-    """A converter whose mean output moves by step_mv a code, from offset_mv at mid-code."""
+    """A converter whose mean output at 10 uA moves by step_mv a code, from offset_mv at mid-code.
 
-    def __init__(self, offset_mv, step_mv=5.0):
-        self.offset, self.step = offset_mv * 1e-3, step_mv * 1e-3
+    At 1 uA the output sits load_step_mv higher.
+    """
+
+    def __init__(self, offset_mv, step_mv=5.0, load_step_mv=0.0):
+        self.offset, self.step, self.load_step = offset_mv * 1e-3, step_mv * 1e-3, load_step_mv * 1e-3
         self.runs = 0
 
     def measure(self, vdd, temp, iload, code):
         self.runs += 1
-        return trim.TARGET + self.offset + (code - trim.MID_CODE) * self.step
+        light = self.load_step if iload < 5e-6 else 0.0
+        return trim.TARGET + self.offset + (code - trim.MID_CODE) * self.step + light
 
 
 def test_code_moves_against_the_error():
@@ -30,8 +34,27 @@ def test_code_stays_within_reach():
 def test_one_insertion_for_a_known_offset():
     tester = FakeTester(offset_mv=17)
     code, insertions = trim.production_trim(tester)
-    assert (code, insertions) == (5, 1)
-    assert tester.runs == 4
+    assert (code, insertions) == (4, 1)
+    assert tester.runs == 2
+
+
+def test_code_aims_below_target_by_half_the_load_step():
+    assert trim.code_for(1.100, 8, aim=trim.AIM) == 7
+    assert trim.code_for(1.0965, 8, aim=trim.AIM) == 8
+
+
+def test_trimmed_loads_sit_either_side_of_target():
+    tester = FakeTester(offset_mv=-3.5, load_step_mv=7.0)
+    code, _ = trim.production_trim(tester)
+    errors = [tester.measure(3.0, 27, iload, code) - trim.TARGET for iload in trim.CHECK_LOADS]
+    assert code == 8
+    assert errors == pytest.approx([3.5e-3, -3.5e-3])
+
+
+def test_mid_code_is_not_measured_twice():
+    tester = FakeTester(offset_mv=-3.5)
+    assert trim.production_trim(tester) == (8, 1)
+    assert tester.runs == 1
 
 
 def test_second_insertion_when_the_step_is_twice_as_large():
