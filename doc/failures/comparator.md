@@ -46,6 +46,13 @@
 - Fix so far: nets whose spans do not overlap share a track height, SNK, SNKH, CLH, CLM and X never run beside a swinging track, X has no neighbour at all, the decision stage and its PMOS sit in the same row, and diode gates join their drains on Metal1. X is now 6.4 fF and Y 7.0 fF of wiring, and release is 240, 322 and 190 ns. At slow each fF on X costs about 16 ns and each fF on Y about 10 ns, so the slow corner still misses 250 ns.
 - Open. With the extracted comparator the converter at 3.0 V draws 425 nA at tt (57.1%) and 297 nA at slow (58.3%), and needs 2 bursts in every call at tt. At slow, 2.7 V, calls need 3 or 4 bursts, because the trip comes about 5.7 mV below VREF. At fast, 3.0 V, ngspice stopped at 30.2 us with "timestep too small" at node xbias.nbias, while the comparator drew 2 uA just before a trip. Release at the slow corner needs either less capacitance on X and Y than this layout style gives (about 3 fF each) or more tail current.
 
+## Latch of Z and W1 stopped ngspice
+
+- Cause: M20 and M21 closed a loop from W1 back to Z. While VOUT droops, Y moves slowly and the loop passes slowly through its fold. There a Newton iterate turned every node to NaN (`set ngdebug` prints "non-convergence, node clk is nan", clk being the first node checked), no smaller step recovered, and ngspice stopped with "timestep too small". This stopped 9 of 131 runs in CI and 7 of 15 trim samples.
+- We reproduced it at the end of the supply ramp of fast trim sample 5, in 4 s runs. Of 96 copies with COMP's wire load moved by 0.01 fF each, 3 stopped with the latch and none without it. KLU, trap integration, itl4 = 40 and 10 fF on Z and W1 each left 1 to 4 stops in 96.
+- Fix: we removed M20 and M21 and widened M19 from 1u/4u to 4u/4u, so Z falls four times faster on the trip edge and the inverters after it see a short crossing. With the schematic at tt, release is 153 ns (157 before), trip 293 ns (352) and trip charge 0.18 pC (0.16). The converter at tt, 3.0 V, 10 uA gives 58.4% (58.9% before), and 66 trim runs at tt and fast ran without a stop.
+- reltol = 1e-3 still stops ngspice in the converter at tt (43.7 us), so the options keep reltol = 1e-4.
+
 ## Layout DRC on the first GDS
 
 - Cause: M1.b at the 0.15 um devices, whose strips the generator places 0.03 um further out than at 0.3 um and more; M3.b between via pads on neighbouring tracks at a pitch of 0.5 um; M4.b where a rail stub ran beside a strip; NW.e1 where the n+ tie sat 0.53 um from the edge of its well.
