@@ -45,7 +45,9 @@ shows the case. A finding is closed only where its bench runs in CI; the rest ar
      - Trimmed at 3.0 V and 10 uA alone, the mean at 3.3 V and 1 uA sat 10 to 12 mV away and the
        error reached about 21.5 mV.
      - serious
-     - The trim measures at 1 uA and at 10 uA and aims at the mean of the two.
+     - The trim measures at 10 uA and aims 3.5 mV below the target, half of the 6.5 to 8.0 mV by
+       which the output at 1 uA sits higher (trim runs at tt and fast, 3.0 V, code 8). A first
+       version measured at both loads and aimed at their mean, at twice the CPU time.
      - ``trim`` at every corner and mismatch sample.
    * - R6
      - With no load a burst comes every 200 us, so a 20 us average reads idle current 12% low or

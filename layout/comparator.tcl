@@ -35,12 +35,14 @@ proc to_track {net x y row} {
 set quiet {X CLH CLM SNK SNKH}
 set noisy {Y YC Z W1 W2 COMP}
 set apart {{Y Z} {Z W1} {W1 W2} {W2 COMP}}
-# X has no neighbour at all, as each fF on it adds about 16 ns to the release at the slow corner.
-set alone {X}
-set order {X D D1 X1 NCAS TAIL VREF FB PBIAS CLH CLM SNK SNKH YC Y Z W1 W2 COMP VIN}
+# X and Y keep three levels clear on each side. A track two levels off still added 0.6 fF, and each
+# fF costs about 16 ns (X) or 10 ns (Y) of release at the slow corner.
+set alone {X Y}
+set alone_levels 3
+set order {X Y D D1 X1 NCAS TAIL VREF FB PBIAS CLH CLM SNK SNKH YC Z W1 W2 COMP VIN}
 
 proc assign_tracks {} {
-    global reach order quiet noisy apart alone track track_pitch track_y0 levels
+    global reach order quiet noisy apart alone alone_levels track track_pitch track_y0 levels
     foreach net $order {
         set xs [lsort -real $reach($net)]
         set span($net) [list [expr {[lindex $xs 0] - 0.6}] [expr {[lindex $xs end] + 0.6}]]
@@ -61,9 +63,12 @@ proc assign_tracks {} {
                 set mixed [expr {([lsearch $quiet $net] >= 0 && [lsearch $noisy $other] >= 0) ||
                                  ([lsearch $noisy $net] >= 0 && [lsearch $quiet $other] >= 0) ||
                                  [lsearch $apart [list $net $other]] >= 0 ||
-                                 [lsearch $apart [list $other $net]] >= 0 ||
-                                 [lsearch $alone $net] >= 0 || [lsearch $alone $other] >= 0}]
+                                 [lsearch $apart [list $other $net]] >= 0}]
                 if {$mixed && abs($other_level - $level) == 1} {
+                    set free 0
+                }
+                set lonely [expr {[lsearch $alone $net] >= 0 || [lsearch $alone $other] >= 0}]
+                if {$lonely && abs($other_level - $level) <= $alone_levels} {
                     set free 0
                 }
             }
@@ -185,50 +190,68 @@ proc mos {row kind w l nets {fingers 1} {gate_dx 0.0}} {
     return $x
 }
 
+# A PMOS island is a VIN well in the bottom row, with its n+ tie under the devices.
+proc island_open {} {
+    global cursor island_start
+    set cursor(bottom) [expr {$cursor(bottom) + 1.5}]
+    set island_start [expr {$cursor(bottom) - 0.96}]
+}
+
+proc island_tap {} {
+    global cursor gap island_tap_x
+    set island_tap_x [expr {$cursor(bottom) - $gap / 2.0}]
+}
+
+proc island_close {} {
+    global cursor gap islands island_start island_tap_x
+    lappend islands [list $island_start [expr {$cursor(bottom) - $gap + 0.62}] $island_tap_x]
+    set cursor(bottom) [expr {$cursor(bottom) + 1.5}]
+}
+
 proc rows {} {
-    global cursor gap pair_left pair_right well_left well_right tail_tap vin_tap top_nmos_left
-    global top_right bottom_right island_left island_right island_tap
-    set cursor(bottom) 0.0
-    set cursor(top) 0.0
+    global cursor gap shift pair_left pair_right well_left well_right tail_tap vin_tap top_nmos_left
+    global top_right bottom_right islands x_left x_right pair_x
+    set cursor(bottom) $shift(bottom)
+    set cursor(top) $shift(top)
+    set islands {}
 
     # BOTTOM ROW
-    # Cascodes and mirror are interdigitated ABAB, each device drawn as two fingers of half width.
-    # The clamps and the second-stage input sit between the two cascode pairs, under the drains of
-    # the input pair, which keeps X short. Nets marked ~ join two neighbours on Metal1.
-    mos bottom n 1 2 {D1 NCAS D}
-    mos bottom n 1 2 {X1 NCAS X}
-    mos bottom n 0.15 5 {RAIL ^X X}
-    mos bottom n 0.15 5 {VIN CLH X}
-    mos bottom n 0.9 1 {RAIL X YC}
-    mos bottom n 1 2 {X NCAS X1}
-    mos bottom n 1 2 {D NCAS D1}
-    mos bottom n 2 4 {RAIL D D1}
-    mos bottom n 2 4 {RAIL D X1}
-    mos bottom n 2 4 {RAIL D D1}
-    mos bottom n 2 4 {RAIL D X1}
-    mos bottom n 0.5 4 {CLM ^CLH CLH}
+    # Clamp references, then the mirror as ABBA, each device drawn as two of half width
     mos bottom n 0.5 4 {RAIL ^CLM CLM}
-    mos bottom n 0.5 0.6 {YC SNKH Y}
-    mos bottom n 0.15 6 {Y VREF RAIL}
+    mos bottom n 0.5 4 {CLM ^CLH CLH}
+    mos bottom n 2 4 {RAIL D D1}
+    mos bottom n 2 4 {RAIL D X1}
+    mos bottom n 2 4 {RAIL D X1}
+    mos bottom n 2 4 {RAIL D D1}
 
-    # The second-stage load and the PMOS of the decision stage and inverters sit in a well of
-    # their own in this row, so that Y, Z, W1 and W2 never cross the channel. Their sources reach
-    # a VIN strip on an n+ tie under them.
-    set cursor(bottom) [expr {$cursor(bottom) + 1.5}]
-    set island_left [expr {$cursor(bottom) - 0.96}]
-    mos bottom p 2 2.2 {VRAIL PBIAS Y}
+    # The X cascode is one device of two fingers with X in the middle, between the halves of the
+    # D cascode. The second-stage input and the clamps follow it at once, and the clamps share
+    # their X diffusion, which keeps every terminal of X within 12 um under the input pair.
+    mos bottom n 1 2 {D1 NCAS D}
+    set x_left [mos bottom n 1 2 {X1 NCAS X} 2 -1.19]
+    mos bottom n 0.9 1 {RAIL X YC}
+    set clamp_x [mos bottom n 0.15 5 {RAIL X X}]
+    set cursor(bottom) [expr {$cursor(bottom) - $gap - 0.3}]
+    mos bottom n 0.15 5 {X CLH VIN}
+    set x_right [expr {$clamp_x + 2.72}]
+    mos bottom n 1 2 {D NCAS D1}
+
+    # Y and the stages after it
+    mos bottom n 0.15 6 {RAIL VREF Y}
+    mos bottom n 0.5 0.6 {YC SNKH Y}
+    island_open
+    mos bottom p 2 2.2 {Y PBIAS VRAIL}
+    island_tap
     mos bottom p 0.5 0.5 {VRAIL Y Z} 1 -0.12
-    set island_tap [expr {$cursor(bottom) - $gap / 2.0}]
+    island_close
+    mos bottom n 0.3 0.6 {Z Y ~Z1} 1 0.12
+    mos bottom n 4 4 {~Z1 SNK RAIL}
+    island_open
     mos bottom p 0.6 0.5 {VRAIL Z W1} 1 -0.12
+    island_tap
     mos bottom p 0.5 0.5 {VRAIL W1 W2} 1 -0.12
     mos bottom p 1 0.5 {VRAIL W2 COMP} 1 -0.12
-    set island_right [expr {$cursor(bottom) - $gap + 0.62}]
-    set cursor(bottom) [expr {$cursor(bottom) + 1.5}]
-
-    mos bottom n 0.3 0.6 {Z Y ~Z1}
-    mos bottom n 1 4 {~Z1 SNK RAIL}
-    mos bottom n 0.3 0.6 {Z W1 ~Z2}
-    mos bottom n 4 1 {~Z2 SNK RAIL}
+    island_close
     mos bottom n 0.15 0.6 {W1 Z ~W1N}
     mos bottom n 8 1 {~W1N SNK RAIL}
     mos bottom n 0.15 1 {RAIL W1 W2}
@@ -236,37 +259,54 @@ proc rows {} {
     set bottom_right [expr {$cursor(bottom) - $gap}]
 
     # TOP ROW
-    # The input pair is common-centroid ABBA between two dummies, in a well of its own on TAIL.
-    set pair_left [expr {$cursor(top) - 0.96}]
-    mos top p 2 2 {TAIL TAIL TAIL}
-    mos top p 2 2 {TAIL VREF X}
-    mos top p 2 2 {TAIL FB D}
-    set tail_tap [expr {$cursor(top) - $gap / 2.0}]
-    mos top p 2 2 {D FB TAIL}
-    mos top p 2 2 {X VREF TAIL}
-    mos top p 2 2 {TAIL TAIL TAIL}
-    set pair_right [expr {$cursor(top) - $gap + 0.62}]
-    set cursor(top) [expr {$cursor(top) + 2.5}]
-
+    # Sources and tail in a VIN well, the tail device next to the pair
     set well_left [expr {$cursor(top) - 0.96}]
-    mos top p 4 4 {RAIL PBIAS TAIL} 2 -2.19
+    mos top p 0.5 8 {RAIL PBIAS SNKH}
     set vin_tap [expr {$cursor(top) - $gap / 2.0}]
     mos top p 1 8 {RAIL PBIAS CLH}
-    mos top p 0.5 8 {RAIL PBIAS SNKH}
-    set well_right [expr {$cursor(top) - $gap + 0.62}]
-    set cursor(top) [expr {$cursor(top) + 2.5}]
+    mos top p 4 4 {RAIL PBIAS TAIL} 2 -2.19
+    set well_right [expr {$cursor(top) - $gap + 0.96}]
+    set cursor(top) [expr {$cursor(top) + 2.84}]
+
+    # The input pair is common-centroid BAAB between two dummies, in a well of its own on TAIL.
+    # A is one device of two fingers with X in the middle, right above the X cascode. Strips on
+    # TAIL run up to the well tie on Metal1.
+    set pair_left [expr {$cursor(top) - 0.96}]
+    mos top p 2 2 {RAIL ^TAIL RAIL}
+    set tail_tap [expr {$cursor(top) - $gap / 2.0}]
+    mos top p 2 2 {D FB RAIL}
+    set pair_x [mos top p 2 2 {RAIL VREF X} 2 1.9]
+    mos top p 2 2 {RAIL FB D}
+    mos top p 2 2 {RAIL ^TAIL RAIL}
+    set pair_right [expr {$cursor(top) - $gap + 0.96}]
+    set cursor(top) [expr {$cursor(top) + 2.84}]
 
     set top_nmos_left $cursor(top)
     mos top n 0.25 4 {SNK ^SNKH SNKH}
     mos top n 0.25 4 {RAIL ^SNK SNK}
     set top_right [expr {$cursor(top) - $gap}]
-
 }
 
+# A first pass finds where the pair and the X cascode fall, and the row that is behind
+# starts later, so that the drain of the pair sits over the middle of X.
+set shift(bottom) 0.0
+set shift(top) 0.0
+rows
+set offset [expr {($x_left + $x_right) / 2.0 - $pair_x}]
+if {$offset > 0} {
+    set shift(top) $offset
+} else {
+    set shift(bottom) [expr {-$offset}]
+}
+foreach net [array names reach] {
+    set reach($net) {}
+}
 rows
 to_track TAIL $tail_tap 0 top
 to_track VIN $vin_tap 0 top
-to_track VIN $island_tap 0 bottom
+foreach island $islands {
+    to_track VIN [lindex $island 2] 0 bottom
+}
 assign_tracks
 set top_row_y [expr {$track_y0 + ($levels - 1) * $track_pitch + 1.0}]
 foreach net [array names reach] {
@@ -319,9 +359,12 @@ foreach stub $island_stubs {
     lassign $stub x far
     vwire m1 $x $island_strip $far 0.26
 }
-tie n [expr {$island_left + 0.9}] [expr {$island_right - 0.9}] $island_strip
-rect nwell $island_left [expr {$island_strip - 0.9}] $island_right 0.85
-to_track VIN $island_tap $island_strip bottom
+foreach island $islands {
+    lassign $island left right tap
+    tie n [expr {$left + 0.9}] [expr {$right - 0.9}] $island_strip
+    rect nwell $left [expr {$island_strip - 0.9}] $right 0.85
+    to_track VIN $tap $island_strip bottom
+}
 
 # Wells: VIN for the PMOS, TAIL for the pair
 rect nwell $pair_left [expr {$top_row_y - 0.85}] $pair_right [expr {$top_rail + 0.9}]

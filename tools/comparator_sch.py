@@ -5,11 +5,9 @@ import sys, json
 PINOFF = {
  'nmos': {'D':(20,-30),'G':(-20,0),'S':(20,30),'B':(20,0)},
  'pmos': {'S':(20,-30),'G':(-20,0),'D':(20,30),'B':(20,0)},
- 'cpara': {'P':(0,-30),'M':(0,30)},
  'cmim': {'P':(0,-30),'M':(0,30)},
 }
-SYM = {'nmos':'sg13g2_pr/sg13_hv_nmos.sym','pmos':'sg13g2_pr/sg13_hv_pmos.sym',
-       'cpara':'sg13g2_pr/cap_cpara.sym','cmim':'sg13g2_pr/cap_cmim.sym'}
+SYM = {'nmos':'sg13g2_pr/sg13_hv_nmos.sym','pmos':'sg13g2_pr/sg13_hv_pmos.sym','cmim':'sg13g2_pr/cap_cmim.sym'}
 def emit(ports, groups, out):
     L = ['v {xschem version=3.4.5 file_version=1.2 generator="tools/comparator_sch.py, do not edit"}','G {}','K {}','V {}','S {}','E {}']
     y = -200
@@ -38,10 +36,9 @@ def emit(ports, groups, out):
         gy += 250
     open(out,'w').write('\n'.join(L)+'\n')
 
-N='nmos'; P='pmos'; C='cpara'
+N='nmos'; P='pmos'
 def n(name,d,g,s,w,l,ng=1,c='',b='VSS'): return (N,name,{'D':d,'G':g,'S':s,'B':b},'l=%s w=%s ng=%d m=1'%(l,w,ng),c)
 def p(name,s,g,d,w,l,ng=1,c='',b='VIN'): return (P,name,{'S':s,'G':g,'D':d,'B':b},'l=%s w=%s ng=%d m=1'%(l,w,ng),c)
-def cp(name,a,b,val,c=''): return (C,name,{'P':a,'M':b},'C=%s'%val,c)
 ports=[('iopin','VIN'),('iopin','VSS'),('ipin','VREF'),('ipin','FB'),('ipin','PBIAS'),('ipin','NCAS'),('opin','COMP')]
 g=[]
 g.append(('FIRST STAGE',[
@@ -86,9 +83,5 @@ g.append(('SINK REFERENCE',[
  p('M29','VIN','PBIAS','SNKH','0.5u','8u',1,'IB/4, apart from CLM so that the sinks cannot kick the clamps'),
  n('M30','SNKH','SNKH','SNK','0.25u','4u',1,'cascode gate for M14, one VGS above SNK'),
  n('M31','SNK','SNK','VSS','0.25u','4u',1,'4 IB per square, as CLM'),
-]))
-g.append(('WIRE LOADS',[
- cp('C1','X','VSS','2f','wire estimate'), cp('C2','Y','VSS','2f','wire estimate'), cp('C3','Z','VSS','2f','wire estimate'),
- cp('C4','W1','VSS','2f','wire estimate'),
 ]))
 emit(ports,g,sys.argv[1])

@@ -192,20 +192,3 @@ C {lab_pin.sym} 420 1470 0 0 {name=l113 lab=SNK}
 C {lab_pin.sym} 380 1500 0 0 {name=l114 lab=SNK}
 C {lab_pin.sym} 420 1530 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 420 1500 0 0 {name=l116 lab=VSS}
-T {WIRE LOADS} -20 1650 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C1 C=2f model=cparasitic spiceprefix=X
-comment="wire estimate"}
-C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=X}
-C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 1750 0 0 {name=C2 C=2f model=cparasitic spiceprefix=X
-comment="wire estimate"}
-C {lab_pin.sym} 200 1720 0 0 {name=l119 lab=Y}
-C {lab_pin.sym} 200 1780 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1750 0 0 {name=C3 C=2f model=cparasitic spiceprefix=X
-comment="wire estimate"}
-C {lab_pin.sym} 400 1720 0 0 {name=l121 lab=Z}
-C {lab_pin.sym} 400 1780 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1750 0 0 {name=C4 C=2f model=cparasitic spiceprefix=X
-comment="wire estimate"}
-C {lab_pin.sym} 600 1720 0 0 {name=l123 lab=W1}
-C {lab_pin.sym} 600 1780 0 0 {name=l124 lab=VSS}

@@ -62,3 +62,19 @@
 
 - Cause: the string's own capacitance makes FB sag by about 0.8 mV within 0.5 us of a VOUT step, so a step sized from the resistive ratio gave 4.2 mV of overdrive at release instead of 5 mV.
 - Fix: a 250 ns run with the step at 20 ns gives the ratio 200 ns after the step, and the bench sizes its steps from that. The overdrive at release is now 4.9 to 5.0 mV at every corner.
+
+## Redrawn layout still slow at the slow corner (262 ns)
+
+- Cause: the decision stage lost M20 and M21, so we redrew the layout around X and Y. The pair became BAAB with A as one device of two fingers, so X leaves the pair by a single drain, and the X cascode, the second-stage input and both clamps sit right under it, the clamps sharing their X diffusion. X fell to 4.6 fF and Y to 4.2 fF, but Y still took a track four levels up, its stubs ran beside those of Z, and both tracks ran 1.1 um from a neighbour two levels off (D under X, SNK under Y), which alone added about 0.6 fF each. The release bench on the extracted comparator gave 262 ns at slow.
+- Fix: X and Y keep three levels clear on each side, Y takes the lowest level of its span, and the gate pads of M17 and M18 sit away from their Z strips. X is now 4.3 fF and Y 2.8 fF. On the extracted comparator, with the bias generator, divider and phase generator as schematics, release is 172, 234 and 135 ns at tt, slow and fast.
+- X stays near 4.3 fF in this layout style. A clearance of two or four levels gave 4.32 and 4.28 fF. What is left is the 8 um drop from the pair through the channel, the 12 um track under it and the 5 um gate head of M12.
+
+## DRC on the redrawn layout
+
+- Cause: M1.a at the right ends of the two n+ ties in the top row, where the Metal1 stub of the last strip on the tie overhung the end of the tie. M2.b where the SNKH gate pad of M14 was moved 0.12 um toward its YC strip.
+- Fix: each top-row well now ends 0.96 um beyond its last strip, as it starts, so the tie covers the stub, and M14 keeps its gate pad centred.
+
+## LVS fails on the wire estimates
+
+- Cause: the comparator's schematic still holds the cap_cpara wire estimates XC1 to XC4, which LVS refuses as elements that can't be drawn.
+- Fix: not in the layout. The estimates must leave the schematic now that the block is drawn, since extraction brings the real loads. A match run against a copy of the netlist without them passed, with 2,716 um2.
