@@ -170,6 +170,63 @@ the failing case as it was measured on the schematic, and the repair that the de
      - ``bias_restart`` in ``signoff/bias_gen.toml``: 100 ms ramp, and restart after NBIAS is held
        at VSS for 20 us.
 
+Review of the comparator's decision stage
+-----------------------------------------
+
+The latch of Z and W1 was removed from the comparator because ngspice stopped in its fold
+(``doc/failures/comparator.md``), and M19 grew from 1u/4u to 4u/4u. This departs from the plan,
+which has a regenerative output stage. The change was read against the specification and the plan by
+a reviewer who had no part in it, with one comparator-only deck of the reviewer's own in which VOUT
+falls through the trip at the converter's droop rates (old and new netlist, same window).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Every trip on a slow droop. M17, M18 and M19 now conduct up to 4 IB while Y climbs, against
+       IB before. Extra charge a trip, new minus old: 0.055 pC at tt and 10 mV/us, 0.098 pC at fast,
+       0.14 pC at tt and 1 mV/us, 0.50 pC at no load (reviewer's deck). At 10 uA that is about 0.3
+       points at tt and 0.5 at fast. The release bench's trip charge went from 0.16 to 0.18 pC at tt.
+     - moderate
+     - Open. M19 back at 1u/4u gave 0.27 pC on the release bench's step against 0.18 pC, so the two
+       cases pull the size in opposite directions. A sink that is strong only after Z has moved is the
+       candidate.
+     - ``efficiency_extracted`` at every corner, ``comparator_release`` (``q_trip_pc``).
+   * - D2
+     - The trip edge is no longer regenerative. On a slow droop Z follows Y: 254 ns from 20% to 80% at
+       no load against 49 ns before, 69 against 43 ns at 1 uA. In silicon, noise during that edge
+       could give extra edges on COMP (reasoned only, as ngspice devices are silent in transient).
+     - moderate
+     - Open. A current-starved Schmitt stage on Z, shown first not to stop ngspice over many copies
+       of the case that stopped it, and a ``.noise`` estimate at the trip point.
+     - A slow-ramp trip case that prints the edge time of Z (not built yet).
+   * - D3
+     - The cause of the stop was not shown. The converter at tt with the new netlist stopped at 43.7 us
+       with reltol = 1e-3, and the 66 clean trim runs cover only tt and fast.
+     - moderate
+     - The run at reltol = 1e-3 is outside the project's options (reltol = 1e-4), and it shows that a
+       second cause exists at the looser tolerance. At reltol = 1e-4 the trim at slow ran its 5
+       samples without a stop as well. The clean-clone CI run covers every bench at every corner.
+     - ``.ci/run``.
+   * - D4
+     - No before-and-after figures at slow and fast, nor for ``bursts_per_call`` at 2.7 and 3.3 V.
+     - moderate
+     - At tt, 2.7 V, 10 uA, the converter now needs at most 2 bursts a call (3 before). The other
+       corners come from the sign-off run.
+     - ``converter`` rows at every corner in ``.ci/run``.
+   * - D5
+     - The layout still drew M20, M21 and M19 at 1u/4u, so LVS would fail.
+     - minor
+     - Redrawn, with the wire estimates removed from the schematic. DRC 0, LVS match, release on the
+       extracted netlist 172, 232 and 135 ns at tt, slow and fast.
+     - ``signoff run signoff/comparator.toml``.
+
 Kit rules measured elsewhere
 ----------------------------
 

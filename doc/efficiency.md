@@ -33,6 +33,7 @@ tt, and a keeper in the request latch fought the clearing PMOS for 74 fC while D
 | 1. switches at half width (S1 8 um, S2 4 um, S3 1.5 um, S4 6 um), latch keeper 4 um long | 61.1% | 57.2% | 53.0% |
 | 2. final drivers at half width, phase-1 timer capacitor 13 fF for the real bias | 61.2% | 57.4% | 53.2% |
 | 3. comparator output stage with bounded currents (`doc/failures/comparator.md`), bias generator and divider extracted | 62.0% | 58.9% | no figure |
+| 4. comparator decision stage without the latch of Z and W1, M19 at 4 IB, comparator drawn, whole core extracted | 61.7% | 58.3% | 53.4% |
 
 Step 3 comes from the clean-clone CI run of this version. Its fast run stopped ngspice at 22.8 us
 (`doc/failures/converter.md`). The same circuit with the bias generator's schematic gave 54.8% at fast
@@ -44,3 +45,11 @@ gate lines shorter than the 100 um that the estimates assume, once the power sta
 The comparator in step 3 draws 419 nA at tt and 3.0 V in the converter on the schematic (from the
 per-block supply split), against 588 nA in the first cut. On its first extraction it drew 425 nA at
 tt, but its release at slow grew to 322 ns, so it is not yet used extracted.
+
+Step 4 comes from `signoff sim signoff/gersc.toml efficiency_extracted --corner tt` (and slow, fast) at
+3.0 V and 10 uA, with the comparator, bias generator and divider extracted. The latch was removed
+because ngspice stopped in its fold, so the fast corner has a figure again. It costs about 0.5 points
+against step 3 at tt, mostly the longer fight of M17 with the 4 IB sink on a slow droop (row D1 of
+`doc/design_review.rst`). The fast corner stands at 53.4%, above the specification's 52% and below the
+55% aimed at.
+
