@@ -162,10 +162,13 @@ def production_trim(tester):
 
     # SECOND INSERTION
     # The step is taken from the two codes already measured, because a step far from 5 mV is what
-    # most often leaves the first code outside the tolerance.
-    step = (verified - middle) / (code - MID_CODE) if code != MID_CODE else STEP
-    if step <= 0.2 * STEP:
-        step = STEP
+    # most often leaves the first code outside the tolerance. Codes next to each other give no step:
+    # two means 1 code apart differ by about 2 mV of measurement scatter, which is half a step.
+    step = STEP
+    if abs(code - MID_CODE) >= 2:
+        step = (verified - middle) / (code - MID_CODE)
+        if step <= 0.2 * STEP:
+            step = STEP
     code = code_for(verified, code, step, aim=AIM)
     verified = mean_at(code)
     return code, 2 if abs(verified - AIM) <= TOLERANCE else 3

@@ -63,6 +63,25 @@ def test_second_insertion_when_the_step_is_twice_as_large():
     assert code == 6
 
 
+class ScatteredTester(FakeTester):
+    """The converter of FakeTester, with one mean read low by scatter_mv at one code."""
+
+    def __init__(self, offset_mv, scatter_code, scatter_mv):
+        super().__init__(offset_mv)
+        self.scatter_code, self.scatter = scatter_code, scatter_mv * 1e-3
+
+    def measure(self, vdd, temp, iload, code):
+        low = self.scatter if code == self.scatter_code else 0.0
+        return super().measure(vdd, temp, iload, code) - low
+
+
+def test_neighbouring_codes_give_no_step():
+    # Mid-code reads 10.9 mV low and code 9 a further 2.3 mV low, so the measured step would be 2.7 mV.
+    tester = ScatteredTester(offset_mv=-10.9, scatter_code=9, scatter_mv=2.3)
+    code, insertions = trim.production_trim(tester)
+    assert (code, insertions) == (10, 2)
+
+
 def test_out_of_reach_reports_three_insertions():
     assert trim.production_trim(FakeTester(offset_mv=80))[1] == 3
 
