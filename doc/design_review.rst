@@ -121,8 +121,9 @@ the failing case as it was measured on the schematic, and the repair that the de
      - serious
      - Switches and final drivers at half width, a longer latch keeper, and a comparator output stage
        whose currents are bounded while its input crosses (``doc/efficiency.md`` lists each step).
-       Schematic comparator with the drawn bias generator and divider: 58.9% at tt and 62.0% at
-       slow. Open at fast, where ngspice stops in the run (54.8% with every block as schematic).
+       With the whole core extracted and the comparator's latch removed (row D1): 58.3% at tt,
+       61.7% at slow and 53.4% at fast, so the 52% of the specification holds at every corner
+       and the 55% aimed at is missed at fast.
      - ``efficiency_extracted`` at every corner, ``efficiency`` at tt.
    * - F2
      - The comparator had no regenerative output stage. Its trip drew 0.2 to 0.3 pC of crowbar, and
@@ -130,8 +131,9 @@ the failing case as it was measured on the schematic, and the repair that the de
      - serious
      - Output stage rebuilt so that every device gated by the slow second-stage output sits in a path
        bounded near IB, with its own sink reference (``doc/failures/comparator.md``). Trip charge
-       0.16 to 0.28 pC on the release bench, still above 0.1 pC. Open: 3 bursts in some calls at
-       2.7 V at every corner, and the first extraction misses release at slow.
+       0.18 to 0.32 pC on the release bench, still above 0.1 pC. The redrawn comparator releases in
+       172, 232 and 135 ns at tt, slow and fast on its extracted netlist. Open: with the comparator
+       extracted, 3 bursts in some calls at 2.7 V at every corner.
      - ``comparator_release`` prints ``q_trip_pc``; row ``bursts_per_call`` at 2.7 and 3.3 V.
    * - F3
      - ``comparator_release`` and ``phases`` picked 0.69, 1 or 1.69 times IB from the supply voltage,

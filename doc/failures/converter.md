@@ -58,3 +58,7 @@
   now ends at 60 us, since its output settles by 28 us at the worst corner and the solution up to
   60 us is the same, and the typical run then gives 23.3 us. The other runs stay open in
   `signoff/pending` until the cause is found.
+- Found. With `set ngdebug` every stop shows NaN in every node, clk being only the first node that
+  ngspice checks, and each one comes while the comparator's latch of Z and W1 passes through its fold
+  (`doc/failures/comparator.md`). A stop does not sit at a clock edge, as we first read it. The latch
+  is gone, and the fast run and the trim samples now reach their ends.
