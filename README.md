@@ -38,40 +38,40 @@ PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of this version (the converter benches at
-the commit before the start-up bench was shortened to 60 us, with the same circuits). In the
-converter benches the bias generator and the divider are their extracted layouts, and the comparator,
-phase generator and power stage are schematics with estimated wire loads. Corners are typical (tt,
-3.0 V, 27 C), slow (ss, 2.7 V, 0 C, rhigh and MIM worst case) and fast (ff, 3.3 V, 70 C, best case),
-and the supply of a row overrides the corner's where the row names one.
+The figures below come from `bash .ci/run` on a clean clone of commit b156a42 (49 minutes on 8 cores,
+354 CPU-minutes). In every converter bench the comparator, the bias generator and the divider are
+their extracted layouts, and the phase generator and power stage are schematics with estimated wire
+loads, so signoff reports the rows as met on the schematic. Corners are typical (tt, 3.0 V, 27 C), slow
+(ss, 2.7 V, 0 C, rhigh and MIM worst case) and fast (ff, 3.3 V, 70 C, best case), and the supply of a
+row overrides the corner's where the row names one.
 
 | Row | Limit | Figure | Worst case | Margin | Status |
 |---|---|---|---|---|---|
-| Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.0998 V | | 37 mV | met |
-| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0985 to 1.1016 V | slow, 2.7 V | 36 mV | met |
-| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 58.9% | | 3.9 points | met |
-| Efficiency, 3.0 V, 10 uA, bias generator and divider extracted | at least 52% | 58.9% (tt), 62.0% (slow) | fast: no figure | | open, ngspice stops at fast |
-| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 35.9% | | -4.1 points | missed |
+| Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.0999 V | | 37 mV | met |
+| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0984 to 1.1007 V | tt, 2.7 V | 36 mV | met |
+| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 58.3% | | 3.3 points | met |
+| Efficiency, 3.0 V, 10 uA, core extracted | at least 52% | 53.4% (fast) to 61.7% (slow), 58.3% (tt) | fast | 1.4 points | met |
+| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 35.4% | | -4.6 points | missed |
 | Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.60 uA | | 0.40 uA | met |
-| Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 15.7 to 24.9 mV | fast, 3.3 V | 25 mV | met |
-| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 24.7 mV | | 5.3 mV | met |
-| Start-up from zero to within 2%, 10 uA | at most 50 us | 20.6 to 27.6 us (tt 23.3 us from the 60 us run) | slow | 22 us | met |
-| Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 6.8 us | slow, 10 us ramp | 3.2 us | met |
-| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -8.5 to +8.8 mV in 8 samples | slow sample 3 | 11 mV | open, 7 samples stop ngspice |
-| Trim insertions | at most 2 | 1 in 8 samples | | 1 | open, as above |
+| Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 15.7 to 25.0 mV | fast, 3.3 V | 25 mV | met |
+| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 25.0 mV | | 5.0 mV | met |
+| Start-up from zero to within 2%, 10 uA | at most 50 us | 20.3 to 27.7 us | slow | 22 us | met |
+| Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 6.9 us | slow, 10 us ramp | 3.1 us | met |
+| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -7.8 to +10.8 mV | fast sample 2 | 9.2 mV | met |
+| Trim insertions, 15 samples | at most 2 | 1 (2 in tt and slow sample 1) | tt sample 1 | 0 | met |
 | Model against transistors | within 4 points | | | | not built |
 | Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 3 | every corner, 2.7 V | -1 | missed |
 | Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.14 V | fast | 0.09 V | met |
-| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 123 to 216 ns | slow | 34 ns | met |
+| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 135 to 235 ns | slow | 15 ns | met |
 | FB settling to 95% of a step (own row) | at most 100 ns | 2.1 to 2.2 ns | fast | 98 ns | met |
-| Phase 1 length (own row) | 80 to 150 ns | 86.9 to 139.2 ns | fast | 6.9 ns | met |
+| Phase 1 length (own row) | 80 to 150 ns | 87.0 to 139.3 ns | fast | 7.0 ns | met |
 | Bias loop overshoot on a step (own row) | at most 10% | under 0.003% | | | met |
 
-The drawn blocks' own configurations pass (bias generator and divider, zero DRC errors, LVS match,
-rows on their extracted netlists). The efficiency steps that brought the typical corner from 56.4% to
-58.9% are in `doc/efficiency.md`. The open and unbuilt items are listed with their reasons in
-`signoff/pending`. The waveform below is the typical converter run of the first cut's sign-off
-(schematic, tt, 3.0 V, 10 uA, code 8); it has not been redrawn for this version.
+The drawn blocks' own configurations pass (comparator, bias generator and divider, zero DRC errors,
+LVS match, rows on their extracted netlists). The efficiency steps are in `doc/efficiency.md`. The
+open and unbuilt items are listed with their reasons in `signoff/pending`. The waveform below is the
+typical converter run of the first cut's sign-off (schematic, tt, 3.0 V, 10 uA, code 8); it has not
+been redrawn for this version.
 
 ![VOUT, COMP and G2 at the typical corner](doc/converter_tt_3v0_10ua.png)
 
@@ -79,23 +79,22 @@ rows on their extracted netlists). The efficiency steps that brought the typical
 
 The comparator, the bias generator and the trim divider are the drawn core. Each is one Magic Tcl
 script in `layout/` that places the kit's device generators and wires them, and each has its own
-analog configuration (`signoff/bias_gen.toml`, `signoff/divider.toml`) with zero DRC errors, an LVS
-match and a row on its extracted netlist. The converter benches simulate the drawn bias generator
-and divider extracted. The comparator is drawn as a first cut but not used yet, as `signoff/pending`
-says.
+analog configuration (`signoff/comparator.toml`, `signoff/bias_gen.toml`, `signoff/divider.toml`)
+with zero DRC errors, an LVS match and a row on its extracted netlist. The converter benches simulate
+all three extracted.
 
 | Block | Area | Matching |
 |---|---|---|
 | bias generator | 34,779 um2 | K = 8 pair in units around M3, mirror devices side by side |
 | divider | 10,967 um2 | equal units in string order with a dummy at both ends |
-| comparator | not in the sign-off yet | input pair common-centroid with dummies |
+| comparator | 2,716 um2 | input pair common-centroid with dummies, mirror and cascodes interdigitated |
 
 The latch-up rule LU.b and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR are rules of
 the kit's KLayout decks, which signoff's DRC runs on every drawn block. The project writes no script
 of its own that repeats them, so they are judged only by the `drc` item of each block's
 configuration.
 
-![Drawn core: comparator first cut, bias generator, divider](doc/core_layout.png)
+![Drawn core: comparator, bias generator, divider](doc/core_layout.png)
 
 ## Use
 
@@ -111,8 +110,8 @@ The tests:
 `make layout` runs the Magic scripts in `layout/` into `build/layout/`, and `make plot-layout`
 draws `doc/core_layout.png` from them. `make signoff` runs the whole sign-off of the converter, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
-outside CI (results in `doc/crossings.md`). The clean-clone run of `.ci/run` took 54 minutes on
-8 cores and 341 CPU-minutes, 238 of them in the trim bench, against an aim of 30 minutes.
+outside CI (results in `doc/crossings.md`). The clean-clone run of `.ci/run` took 49 minutes on
+8 cores and 354 CPU-minutes, 254 of them in the trim bench, against an aim of 30 minutes.
 
 ## Tools
 
