@@ -30,7 +30,6 @@ xdivider vin 0 vout trim0 trim1 trim2 trim3 fb divider
 vcomp vin vin_comp 0
 xdut vin_comp 0 vref fb pbias ncas comp comparator
 
-
 .csparam vdd = {vdd}
 .control
 save v(comp) i(vcomp) v(fb) v(vref) v(vout)

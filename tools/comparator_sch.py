@@ -5,9 +5,8 @@ import sys, json
 PINOFF = {
  'nmos': {'D':(20,-30),'G':(-20,0),'S':(20,30),'B':(20,0)},
  'pmos': {'S':(20,-30),'G':(-20,0),'D':(20,30),'B':(20,0)},
- 'cmim': {'P':(0,-30),'M':(0,30)},
 }
-SYM = {'nmos':'sg13g2_pr/sg13_hv_nmos.sym','pmos':'sg13g2_pr/sg13_hv_pmos.sym','cmim':'sg13g2_pr/cap_cmim.sym'}
+SYM = {'nmos':'sg13g2_pr/sg13_hv_nmos.sym','pmos':'sg13g2_pr/sg13_hv_pmos.sym'}
 def emit(ports, groups, out):
     L = ['v {xschem version=3.4.5 file_version=1.2 generator="tools/comparator_sch.py, do not edit"}','G {}','K {}','V {}','S {}','E {}']
     y = -200
@@ -26,8 +25,6 @@ def emit(ports, groups, out):
             attr = 'name=%s %s' % (name, params)
             if kind=='nmos': attr += ' model=sg13_hv_nmos spiceprefix=X'
             if kind=='pmos': attr += ' model=sg13_hv_pmos spiceprefix=X'
-            if kind=='cpara': attr += ' model=cparasitic spiceprefix=X'
-            if kind=='cmim': attr += ' model=cap_cmim spiceprefix=X'
             if comment: attr += '\ncomment="%s"' % comment
             L.append('C {%s} %d %d 0 0 {%s}' % (SYM[kind], x, gy, attr))
             for p,(dx,dy) in PINOFF[kind].items():
