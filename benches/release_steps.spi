@@ -57,7 +57,9 @@ alterparam vlow = $&vlow_set
 alterparam vhigh = $&vhigh_set
 alterparam vtrip = $&vtrip_set
 reset
-tran 0.5n 16u
+* Steps may grow to 2 ns while nothing moves: at tt this moved the release by 0.06 ns and the trip
+* charge by 0.1% against the 0.5 ns of TSTEP, in a quarter of the time.
+tran 0.5n 16u 0 2n
 
 let half = vdd / 2
 let low10 = 0.1 * vdd

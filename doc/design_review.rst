@@ -45,9 +45,10 @@ shows the case. A finding is closed only where its bench runs in CI; the rest ar
      - Trimmed at 3.0 V and 10 uA alone, the mean at 3.3 V and 1 uA sat 10 to 12 mV away and the
        error reached about 21.5 mV.
      - serious
-     - The trim measures at 10 uA and aims 3.5 mV below the target, half of the 6.5 to 8.0 mV by
-       which the output at 1 uA sits higher (trim runs at tt and fast, 3.0 V, code 8). A first
-       version measured at both loads and aimed at their mean, at twice the CPU time.
+     - The trim measures at 10 uA and aims 3.5 mV below the target, the centre of the span of the
+       four checks at tt, which run from about 1 mV below to 8 mV above the mean at 3.0 V and
+       10 uA (trim runs of the five typical samples). A first version measured at both loads and
+       aimed at their mean, at twice the CPU time.
      - ``trim`` at every corner and mismatch sample.
    * - R6
      - With no load a burst comes every 200 us, so a 20 us average reads idle current 12% low or
@@ -151,7 +152,9 @@ the failing case as it was measured on the schematic, and the repair that the de
      - serious
      - Every trim run ramps VIN from zero, so its operating point is the trivial one, and the bias
        starts as it does at power-up. A run whose log shows a transient operating point or a stopped
-       analysis is refused, and the trim exits non-zero.
+       analysis is refused, and the trim exits non-zero. The ramp pushes FB up by about 15 mV, which
+       relaxes with about 7 us, so a bench switch holds FB at the string's nominal ratio of VOUT
+       until 4 us (Converter and benches failures, "The trim read the output 1 to 2 mV low").
      - ``tests/test_trim.py`` (refused logs, missing log); ``trim`` on every corner and sample.
    * - F5
      - CI took about 40 minutes and 310 CPU-minutes, 77% of it in the trim.

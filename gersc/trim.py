@@ -13,16 +13,25 @@ TOLERANCE = 0.004        # V, verified error that passes without a second insert
 TRIM_VDD = 3.0
 TRIM_TEMP = 27
 TRIM_LOAD = 10e-6
-# The mean output at 1 uA sits 6.5 to 8.0 mV above the mean at 10 uA (3.0 V, code 8, trim runs at tt
-# and fast), so the trim aims the 10 uA mean half of that below the target to centre the load range.
+# At tt the four checks span from about 1 mV below to 8 mV above the mean at 3.0 V and 10 uA: the mean
+# at 1 uA sits 2.4 to 5.3 mV above the 10 uA mean at 2.7 V, and 6.4 to 7.8 mV above it at 3.3 V (trim
+# runs of the five typical samples). The trim aims the 10 uA mean at the centre of that span.
 LOAD_OFFSET = 0.0035     # V
 AIM = TARGET - LOAD_OFFSET
-CHECK_LOADS = (1e-6, 10e-6)
+CHECK_LOADS = (10e-6, 1e-6)    # measured in this order in one run, the heavier load first
 CHECK_VDD = (2.7, 3.3)
 CHECK_TEMPS = {"tt": (27,), "slow": (0,), "fast": (70,)}
-SPARE_PERIODS = (1.4, 3.2)
-SETTLE = 20e-6           # supply ramp, bias start-up with the tail of NCAS, catch-up bursts from 1.05 V
+# Spare time after each window, in call periods of its load and 1 us more: the first try, then the
+# longer one. The light window is one period from the first call after the step, which comes within
+# a period of it.
+SPARES = ((2.0, 1.4), (4.0, 3.2))
+VREF = 0.6               # V
+HOLD = 4e-6              # s, FB held at the string's nominal ratio of VOUT while the supply ramps and the bias starts
+SETTLE = 6e-6            # s, the hold and the catch-up bursts after it
+VOUT_START = 1.09        # V, just below the output, so the first bursts come during the hold
 CFLY = 10e-12
+CLOCK_PERIOD = 0.5e-6
+CALL_FLOOR = 2e-6
 
 # A failed operating point silently becomes a transient one, which leaves the latches undefined.
 REFUSED = ("Transient op started", "Timestep too small")
@@ -35,11 +44,25 @@ DECK = """Gersc trim run {name}
 .include {root}/benches/fixture.spi
 .temp {temp}
 .param vdd={vdd}
-.param iload={iload}
+.param iload={last_load}
 .param code={code}
 .param vstart=0
-.ic v(vout)=1.05 v(vpin)=1.05 v(xdut.xpower.ct)=1.05 v(xdut.xpower.cb)=0 v(xdut.fb)=0.573
-.tran 5n {stop}
+.ic v(vout)={vout} v(vpin)={vout} v(xdut.xpower.ct)={vout} v(xdut.xpower.cb)=0 v(xdut.fb)={fb}
+
+* START-UP AID OF THE BENCH
+* While the supply ramps and the bias starts, the comparator's input pair and the trim lines couple
+* into FB by 15 mV, which then relaxes through the string with about 7 us. Until {hold:.2e} s a switch
+* holds FB at the string's nominal ratio of VOUT for this code; from then on it is open at 1e15 ohm.
+ehold fbhold 0 vout 0 {ratio:.6f}
+shold xdut.fb fbhold holdon 0 swhold
+vhold holdon 0 pwl(0 1 {hold:.3e} 1 {release:.3e} 0)
+.model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* LOAD STEP OF THE BENCH, from the first load to iload at {step:.3e} s
+bfirst vout 0 i={extra:.3e}*v(firston)*min(1, max(v(vout), 0)/0.2)
+vfirst firston 0 pwl(0 1 {step:.3e} 1 {step_end:.3e} 0)
+
+.tran 5n {stop:.3e}
 .control
 save v(vout) v(vin) v(xdut.g2)
 run
@@ -91,23 +114,59 @@ def check_log(path):
 
 
 class ShortRun(MeasureError):
-    """The run ended before the window of whole calls was complete."""
+    """The run ended, or its load stepped, before a window of whole calls was complete."""
 
 
-def burst_mean(path, length):
+def nominal_ratio(code, step=STEP):
+    """FB over VOUT of the string as drawn, at a code: VREF at the target, step a code."""
+    return VREF / (TARGET + (code - MID_CODE) * step)
+
+
+def window_length(vdd, iload):
+    """At least 6 us of whole calls at heavy load, one whole period at light load. Calls start on clock
+    edges, so a quarter of a clock period is taken off: calls exactly that far apart close the window."""
+    period = burst_period(vdd, iload)
+    return max(0.8 * period, min(6e-6, 4 * period)) - 0.25 * CLOCK_PERIOD
+
+
+def call_period(vdd, iload):
+    """Expected time between calls. At low supply and heavy load a call takes two or three bursts and
+    comes every 2 to 3 us, so the period is taken as at least CALL_FLOOR."""
+    return max(burst_period(vdd, iload), CALL_FLOOR)
+
+
+def plan(vdd, loads, spares):
+    """Time of the load step and end of the run, for windows of whole calls at each load in turn."""
+    first = SETTLE + window_length(vdd, loads[0]) + spares[0] * call_period(vdd, loads[0]) + 1e-6
+    if len(loads) == 1:
+        return first, first
+    return first, first + window_length(vdd, loads[1]) + spares[1] * call_period(vdd, loads[1]) + 1e-6
+
+
+def burst_means(path, vdd, loads, step):
+    """Mean output over whole calls at each load: from SETTLE to the step, then after the step."""
     columns = load_columns(path, ["v(vout)", "v(vin)", "v(xdut.g2)"])
     time = columns["time"]
     threshold = 0.5 * float(columns["v(vin)"].max())
     starts = call_starts(list(crossings(time, columns["v(xdut.g2)"], threshold, 1)))
-    try:
-        start, stop = burst_window(starts, SETTLE, length)
-    except MeasureError as error:
-        raise ShortRun(str(error)) from error
-    return mean(time, columns["v(vout)"], start, stop)
+    means = []
+    for index, iload in enumerate(loads):
+        earliest = SETTLE if index == 0 else step
+        try:
+            start, stop = burst_window(starts, earliest, window_length(vdd, iload))
+        except MeasureError as error:
+            raise ShortRun(str(error)) from error
+        if index == 0 and len(loads) > 1:
+            before = [call for call in starts if start + window_length(vdd, iload) <= call <= step]
+            if not before:
+                raise ShortRun(f"the window from {start:.3e} s is not complete before the load step")
+            stop = before[0]
+        means.append(mean(time, columns["v(vout)"], start, stop))
+    return means
 
 
 class Tester:
-    """Runs one transient of the whole converter for each measurement, with this sample's mismatch."""
+    """Runs one transient of the whole converter for each supply, with this sample's mismatch."""
 
     def __init__(self, folder, header, netlist, root, ngspice="ngspice"):
         self.folder, self.header, self.netlist, self.root = folder, header, netlist, root
@@ -115,23 +174,29 @@ class Tester:
         self.runs = 0
 
     def measure(self, vdd, temp, iload, code):
-        # The window spans whole calls, at least 6 us of them at heavy load. The first call waits for
-        # the catch-up overshoot to droop away. Most runs end with less than one and a half spare
-        # periods; a call of two or three bursts, or a slow corner, needs the longer run that follows.
-        period = burst_period(vdd, iload)
-        length = max(0.8 * period, min(6e-6, 4 * period))
-        for spare in SPARE_PERIODS:
+        return self.measure_loads(vdd, temp, code, (iload,))[0]
+
+    def measure_loads(self, vdd, temp, code, loads):
+        """Mean output at each load in turn, in one run. The first window waits for the end of the
+        start-up aid and the catch-up bursts; the window after the load step starts at the first call
+        after it, which brings the output to the threshold as in the steady state. Most runs end with
+        the first spare; a call of two or three bursts, or a slow corner, needs the longer run."""
+        for spares in SPARES:
             try:
-                return self._run(vdd, temp, iload, code, length, SETTLE + length + spare * period + 2e-6)
+                return self._run(vdd, temp, code, loads, spares)
             except ShortRun:
-                if spare == SPARE_PERIODS[-1]:
+                if spares == SPARES[-1]:
                     raise
 
-    def _run(self, vdd, temp, iload, code, length, stop):
+    def _run(self, vdd, temp, code, loads, spares):
         self.runs += 1
         name = f"trim{self.runs:02d}"
+        step, stop = plan(vdd, loads, spares)
+        ratio = nominal_ratio(code)
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist, root=self.root, temp=temp,
-                           vdd=vdd, iload=iload, code=code, stop=f"{stop:.3e}")
+                           vdd=vdd, code=code, vout=VOUT_START, fb=f"{VOUT_START * ratio:.4f}", ratio=ratio,
+                           hold=HOLD, release=HOLD + 0.1e-6, last_load=loads[-1], extra=loads[0] - loads[-1],
+                           step=step, step_end=step + 10e-9, stop=stop)
         path = os.path.join(self.folder, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(deck)
@@ -140,7 +205,7 @@ class Tester:
         if result.returncode != 0:
             raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
         check_log(os.path.join(self.folder, f"{name}.log"))
-        return burst_mean(os.path.join(self.folder, f"{name}.dat"), length)
+        return burst_means(os.path.join(self.folder, f"{name}.dat"), vdd, loads, step)
 
 
 def production_trim(tester):
@@ -189,8 +254,8 @@ def main():
     tester = Tester(folder, header, netlist, os.getcwd())
     try:
         code, insertions = production_trim(tester)
-        errors = [tester.measure(vdd, temp, iload, code) - TARGET
-                  for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD for iload in CHECK_LOADS]
+        errors = [value - TARGET for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD
+                  for value in tester.measure_loads(vdd, temp, code, CHECK_LOADS)]
         error = worst(errors)
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from gersc import trim
@@ -48,7 +49,7 @@ def test_trimmed_loads_sit_either_side_of_target():
     code, _ = trim.production_trim(tester)
     errors = [tester.measure(3.0, 27, iload, code) - trim.TARGET for iload in trim.CHECK_LOADS]
     assert code == 8
-    assert errors == pytest.approx([3.5e-3, -3.5e-3])
+    assert errors == pytest.approx([-3.5e-3, 3.5e-3])
 
 
 def test_mid_code_is_not_measured_twice():
@@ -140,19 +141,18 @@ def test_missing_log_is_refused(tmp_path):
 
 
 def test_short_run_is_repeated_longer_once(monkeypatch):
-    stops = []
+    tried = []
 
-    def fake_run(self, vdd, temp, iload, code, length, stop):
-        stops.append(stop)
-        if len(stops) == 1:
+    def fake_run(self, vdd, temp, code, loads, spares):
+        tried.append(spares)
+        if len(tried) == 1:
             raise trim.ShortRun("the bursts span less than the window")
-        return 1.1
+        return [1.1 for _ in loads]
 
     monkeypatch.setattr(trim.Tester, "_run", fake_run)
     tester = trim.Tester("folder", "header", "netlist", "root")
     assert tester.measure(3.0, 27, 1e-6, 8) == 1.1
-    period = trim.burst_period(3.0, 1e-6)
-    assert stops[1] - stops[0] == pytest.approx((trim.SPARE_PERIODS[1] - trim.SPARE_PERIODS[0]) * period)
+    assert tried == list(trim.SPARES)
 
 
 def test_run_still_short_after_the_longer_one_fails(monkeypatch):
@@ -161,4 +161,75 @@ def test_run_still_short_after_the_longer_one_fails(monkeypatch):
 
     monkeypatch.setattr(trim.Tester, "_run", always_short)
     with pytest.raises(MeasureError):
-        trim.Tester("folder", "header", "netlist", "root").measure(2.7, 0, 10e-6, 8)
+        trim.Tester("folder", "header", "netlist", "root").measure_loads(2.7, 0, 8, trim.CHECK_LOADS)
+
+
+def test_nominal_ratio_known_answer():
+    assert trim.nominal_ratio(8) == pytest.approx(0.6 / 1.10)
+    assert trim.nominal_ratio(10) == pytest.approx(0.6 / 1.11)
+    assert trim.nominal_ratio(0) > trim.nominal_ratio(15)
+
+
+def test_plan_known_answer():
+    # 3.0 V: a call every 1.6 us at 10 uA and every 16 us at 1 uA
+    step, stop = trim.plan(3.0, (10e-6, 1e-6), (2.0, 1.4))
+    assert step == pytest.approx(trim.SETTLE + 5.875e-6 + 4e-6 + 1e-6)
+    assert stop == pytest.approx(step + 12.675e-6 + 22.4e-6 + 1e-6)
+    assert trim.plan(3.0, (10e-6,), (2.0, 1.4)) == (step, step)
+
+
+def test_call_period_has_a_floor_at_heavy_load():
+    assert trim.call_period(2.7, 10e-6) == pytest.approx(2e-6)
+    assert trim.call_period(3.3, 10e-6) == pytest.approx(2.2e-6)
+    assert trim.call_period(3.3, 1e-6) == pytest.approx(22e-6)
+
+
+def write_calls(path, step, heavy, light, calls, end):
+    """A run with a burst at each of calls, whose output is heavy before the step and light after it."""
+    time = np.arange(0, end, 10e-9)
+    g2 = np.zeros_like(time)
+    for call in calls:
+        g2[(time >= call) & (time < call + 100e-9)] = 3.0
+    vout = np.where(time < step, heavy, light)
+    with open(path, "w") as handle:
+        handle.write("time v(vout) v(vin) v(xdut.g2)\n")
+        for row in zip(time, vout, np.full_like(time, 3.0), g2):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def calls_every(before, after, step, end):
+    return list(np.arange(0.3e-6, step, before)) + list(np.arange(step + 0.7e-6, end, after))
+
+
+def test_burst_means_in_the_order_of_the_loads(tmp_path):
+    path = tmp_path / "pair.dat"
+    write_calls(path, 18e-6, 1.095, 1.102, calls_every(1.6e-6, 16e-6, 18e-6, 52e-6), 52e-6)
+    assert trim.burst_means(str(path), 3.0, (10e-6, 1e-6), 18e-6) == pytest.approx([1.095, 1.102])
+
+
+def test_burst_means_refuses_a_step_before_the_window_ends(tmp_path):
+    path = tmp_path / "early.dat"
+    write_calls(path, 12e-6, 1.095, 1.102, calls_every(1.6e-6, 16e-6, 12e-6, 52e-6), 52e-6)
+    with pytest.raises(trim.ShortRun, match="before the load step"):
+        trim.burst_means(str(path), 3.0, (10e-6, 1e-6), 12e-6)
+
+
+def test_burst_means_refuses_a_light_window_cut_short(tmp_path):
+    path = tmp_path / "short.dat"
+    write_calls(path, 18e-6, 1.095, 1.102, calls_every(1.6e-6, 16e-6, 18e-6, 30e-6), 30e-6)
+    with pytest.raises(trim.ShortRun):
+        trim.burst_means(str(path), 3.0, (10e-6, 1e-6), 18e-6)
+
+
+def test_calls_one_length_apart_close_the_window(tmp_path):
+    # 2.7 V, a 4 us window: the closing call lands 10 ns early, as a clock edge does in a run
+    path = tmp_path / "grid.dat"
+    write_calls(path, 12.5e-6, 1.095, 1.102, [8.3e-6, 10.3e-6, 12.29e-6, 20e-6, 30e-6], 40e-6)
+    assert trim.burst_means(str(path), 2.7, (10e-6, 1e-6), 12.5e-6) == pytest.approx([1.095, 1.102])
+
+
+def test_burst_means_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("time v(vout) v(vin) v(xdut.g2)\n0 1.1 3.0 oops\n")
+    with pytest.raises(MeasureError):
+        trim.burst_means(str(path), 3.0, (10e-6,), 18e-6)

@@ -62,3 +62,37 @@
   ngspice checks, and each one comes while the comparator's latch of Z and W1 passes through its fold
   (`doc/failures/comparator.md`). A stop does not sit at a clock edge, as we first read it. The latch
   is gone, and the fast run and the trim samples now reach their ends.
+
+## The trim read the output 1 to 2 mV low after its 20 us settling time
+
+- Seen in trim decks of typical sample 1 at 3.0 V and 10 uA with FB saved (runs outside CI). While
+  VIN ramps and the bias starts, FB rises by about 15 mV although VOUT falls: the tail of the
+  comparator's input pair comes up under its gates, and the trim lines, which swing with VIN, couple
+  into the taps. FB then relaxes through the string with about 7 us (2.5 Mohm against the 2.9 pF of
+  the speed-up capacitors), and the converter regulates to the pushed FB until it has. At code 8 the
+  6 us window that starts at 20 us read 1088.2 mV and the windows from 20 to 40 us 1089.0 mV on
+  average, against 1090.1 mV from 40 to 80 us of an 80 us run; the windows from 12 us read up to
+  6 mV low. At codes away from 8 the start value of FB was also off, by up to 5 mV at code 10.
+- A follower of the selected tap as the hold did not help: with it in place the tap rose by 90 mV
+  during the ramp and FB followed it.
+- Fix: the trim deck holds FB at the string's nominal ratio of VOUT for the code through a bench
+  switch until 4 us, and opens it to 1e15 ohm after that; the windows start at 6 us. With the hold
+  until 6 us the windows from 8 to 40 us read 1090.1 mV on average (6 us windows, standard deviation
+  0.5 mV), the same as the long run. At the slow corner (sample 1, 0 C, 2.7 V, 10 uA) a hold until
+  4 us and one until 6 us gave the same 4 us windows from 6 us on to 0.01 mV (1088.63 mV, against
+  1088.2 mV from 12 to 40 us). The settling time fell from 20 to 6 us.
+
+## ngspice stops when its steps are allowed to grow
+
+- Replaying the typical converter run at 3.0 V and 10 uA (54 us) with one option loosened at a time:
+  trtol 14 ran through in 9% less time with the figures unchanged to four digits, but trtol 30,
+  chgtol 1e-14, reltol 3e-4, and trtol 14 with the trapezoidal method all stopped with "Timestep
+  too small" at 7 to 9 us. The run with reltol 3e-4, saved whole, stops while DONEB falls and MB
+  rises in the phase generator at the end of phase 1; no node was yet NaN at the last point.
+- A 50 ns TMAX in the trim decks stopped two of the first ten slow-corner runs (at 1.1 us, after the
+  supply ramp, and at 15.3 us); both ran through with the 5 ns of TSTEP.
+- So the options stay as they are. TMAX is raised only where a run at the bench's own conditions
+  showed the same figures: 50 ns in `noload` (idle current 0.600067 against 0.600181 uA, burst
+  period the same, 684 against 995 s) and 2 ns in the release bench, whose TSTEP is 0.5 ns (release
+  171.40 against 171.45 ns at tt, 21 against 81 s). In the converter deck 50 ns saved 7% at 10 uA
+  and nothing at 1 uA, which is not worth the risk of a stop.
