@@ -47,6 +47,10 @@ DECK = """Gersc trim run {name}
 .param iload={last_load}
 .param code={code}
 .param vstart=0
+* KLU: the 58 trim runs of a whole sign-off ran through with it, 6% faster and within 0.02 mV of the
+* sparse solver's errors. One of the other 15 runs of the whole converter stopped with it, so the
+* other benches keep the sparse solver.
+.option klu
 .ic v(vout)={vout} v(vpin)={vout} v(xdut.xpower.ct)={vout} v(xdut.xpower.cb)=0 v(xdut.fb)={fb}
 
 * START-UP AID OF THE BENCH
