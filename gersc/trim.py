@@ -65,11 +65,11 @@ vhold holdon 0 pwl(0 1 {hold:.3e} 1 {release:.3e} 0)
 * LOAD STEP OF THE BENCH, from the first load to iload at {step:.3e} s
 bfirst vout 0 i={extra:.3e}*v(firston)*min(1, max(v(vout), 0)/0.2)
 vfirst firston 0 pwl(0 1 {step:.3e} 1 {step_end:.3e} 0)
-
+{early_end}
 .tran 5n {stop:.3e}
 .control
-save v(vout) v(vin) v(xdut.g2)
-run
+save v(vout) v(vin) v(xdut.g2){stop_save}
+{stop_when}run
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
@@ -78,6 +78,26 @@ rusage time
 .endc
 .end
 """
+
+
+# The light window is one call period from the first call after the step. Its first call comes anywhere
+# within a period of the step, so a run planned for the worst case ends on average 0.8 period later than
+# it need. Bench elements end it at the first burst one window length after the first burst that comes
+# 2 us or more after the step, which is later than every burst of a call in progress at the step.
+EARLY_END = """
+* EARLY END OF THE RUN, BENCH ELEMENTS ONLY
+* ENDARMED latches at the first burst from {arm:.3e} s; ENDRAMP then counts 1 V a microsecond, and
+* ENDNOW rises at the first burst after it passes {light_us:.3f}, which stops the run.
+benarm endarmon 0 v = (time > {arm:.3e}) * (v(xdut.g2) > {half:.3f})
+senarm endarmed endarmsrc endarmon 0 swhold
+venarm endarmsrc 0 1
+cenarm endarmed 0 1p
+benramp 0 endramp i = 1e-6 * (v(endarmed) > 0.5)
+cenramp endramp 0 1p
+bennow endnow 0 v = (v(endramp) > {light_us:.3f}) * (v(xdut.g2) > {half:.3f})
+"""
+STOP_WHEN = "stop when v(endnow) > 0.5\n"
+ARM_AFTER = 2e-6
 
 
 def code_for(mean_output, code, step=STEP, aim=TARGET):
@@ -197,10 +217,16 @@ class Tester:
         name = f"trim{self.runs:02d}"
         step, stop = plan(vdd, loads, spares)
         ratio = nominal_ratio(code)
+        early_end, stop_when, stop_save = "", "", ""
+        if len(loads) > 1 and spares == SPARES[0]:
+            early_end = EARLY_END.format(arm=step + ARM_AFTER, half=vdd / 2,
+                                         light_us=1e6 * window_length(vdd, loads[-1]))
+            stop_when, stop_save = STOP_WHEN, " v(endnow)"
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist, root=self.root, temp=temp,
                            vdd=vdd, code=code, vout=VOUT_START, fb=f"{VOUT_START * ratio:.4f}", ratio=ratio,
                            hold=HOLD, release=HOLD + 0.1e-6, last_load=loads[-1], extra=loads[0] - loads[-1],
-                           step=step, step_end=step + 10e-9, stop=stop)
+                           step=step, step_end=step + 10e-9, stop=stop, early_end=early_end,
+                           stop_when=stop_when, stop_save=stop_save)
         path = os.path.join(self.folder, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(deck)

@@ -233,3 +233,32 @@ def test_burst_means_refuses_a_garbled_file(tmp_path):
     path.write_text("time v(vout) v(vin) v(xdut.g2)\n0 1.1 3.0 oops\n")
     with pytest.raises(MeasureError):
         trim.burst_means(str(path), 3.0, (10e-6,), 18e-6)
+
+
+def written_deck(tmp_path, monkeypatch, loads, spares):
+    """The deck that one run writes, with ngspice replaced by a failing stand-in."""
+
+    class Failed:
+        returncode = 1
+
+    monkeypatch.setattr(trim.subprocess, "run", lambda *arguments, **keywords: Failed())
+    tester = trim.Tester(str(tmp_path), "header.spice", "cells.spice", "root")
+    with pytest.raises(MeasureError):
+        tester._run(3.3, 27, 8, loads, spares)
+    return (tmp_path / "trim01.sp").read_text()
+
+
+def test_pair_run_ends_one_light_window_after_the_armed_burst(tmp_path, monkeypatch):
+    deck = written_deck(tmp_path, monkeypatch, trim.CHECK_LOADS, trim.SPARES[0])
+    step, _ = trim.plan(3.3, trim.CHECK_LOADS, trim.SPARES[0])
+    assert "stop when v(endnow) > 0.5" in deck
+    assert "save v(vout) v(vin) v(xdut.g2) v(endnow)" in deck
+    assert f"(time > {step + 2e-6:.3e})" in deck
+    # 3.3 V, 1 uA: a call every 22 us, so the window is 0.8 of that less a quarter clock period
+    assert "(v(endramp) > 17.475)" in deck
+    assert "(v(xdut.g2) > 1.650)" in deck
+
+
+def test_longer_retry_and_single_load_run_to_their_planned_end(tmp_path, monkeypatch):
+    assert "stop when" not in written_deck(tmp_path, monkeypatch, trim.CHECK_LOADS, trim.SPARES[1])
+    assert "stop when" not in written_deck(tmp_path, monkeypatch, (10e-6,), trim.SPARES[0])

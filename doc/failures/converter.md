@@ -91,6 +91,13 @@
   rises in the phase generator at the end of phase 1; no node was yet NaN at the last point.
 - A 50 ns TMAX in the trim decks stopped two of the first ten slow-corner runs (at 1.1 us, after the
   supply ramp, and at 15.3 us); both ran through with the 5 ns of TSTEP.
+- The KLU solver, set for the whole configuration, stopped the slow efficiency run at 3.3 us in a
+  clean-clone run, while all 58 trim runs went through with it; only the trim decks use it.
+- That stop, replayed and saved whole, came while the request latch of MB and M in the phase
+  generator flipped under DONEB, which the timer pulls down slowly. A buffer of two inverters between
+  DONEB and the latch's reset carried that replay to 20 us, but the five loosened replays at tt still
+  stopped with it, at 1.7, 4.2, 14.2, 15.2 and 34.7 us, so the buffer was not kept and the cause is
+  still open.
 - So the options stay as they are. TMAX is raised only where a run at the bench's own conditions
   showed the same figures: 50 ns in `noload` (idle current 0.600067 against 0.600181 uA, burst
   period the same, 684 against 995 s) and 2 ns in the release bench, whose TSTEP is 0.5 ns (release
