@@ -158,16 +158,18 @@ the failing case as it was measured on the schematic, and the repair that the de
      - ``tests/test_trim.py`` (refused logs, missing log); ``trim`` on every corner and sample.
    * - F5
      - CI took about 40 minutes and 310 CPU-minutes, 77% of it in the trim.
-     - moderate (closed: the clean-clone run of commit CIREV took CIMIN minutes and CICPU
-       CPU-minutes, CITRIM of them in the trim)
+     - moderate (closed: the clean-clone run of commit 8b7ec8c took 28.6 minutes and 192
+       CPU-minutes, 106 of them in the trim)
      - The trim holds FB at the string's nominal ratio of VOUT while the supply ramps, measures from
        6 us instead of 20 us, and takes both loads of a check supply in one run, with the load
        stepping after the heavy window; its decks use KLU. ``noload`` steps up to 50 ns and the
        release bench up to 2 ns. Looser tolerances, a larger TMAX in the converter and trim decks,
-       and KLU in the other benches were tried and stop ngspice. Figures before and after are in
-       CPU time of the sign-off.
+       and KLU in the other benches were tried and stop ngspice. Bench elements end each check run
+       at the burst that closes its light-load window. Figures before and after are in CPU time of
+       the sign-off.
      - ``.ci/run`` prints the CPU time and the longest run of each bench; ``tests/test_trim.py``
-       (windows of whole calls on both sides of the load step, the plan of a run, the longer retry).
+       (windows of whole calls on both sides of the load step, the plan of a run, the early end of a
+       check run, the longer retry).
    * - F6
      - The start-up leg had no DC path up, only 73 fF to VIN, so a master stopped at full VIN never
        restarted.

@@ -54,9 +54,10 @@ DECK = """Gersc trim run {name}
 .ic v(vout)={vout} v(vpin)={vout} v(xdut.xpower.ct)={vout} v(xdut.xpower.cb)=0 v(xdut.fb)={fb}
 
 * START-UP AID OF THE BENCH
-* While the supply ramps and the bias starts, the comparator's input pair and the trim lines couple
-* into FB by 15 mV, which then relaxes through the string with about 7 us. Until {hold:.2e} s a switch
-* holds FB at the string's nominal ratio of VOUT for this code; from then on it is open at 1e15 ohm.
+* While the supply ramps and the bias starts, FB rises by about 15 mV as the comparator's input pair
+* and the divider's trim lines come up (trim runs at tt), and then relaxes through the string with
+* about 7 us. Until {hold:.2e} s a switch holds FB at the string's nominal ratio of VOUT for this code;
+* from then on it is open at 1e15 ohm.
 ehold fbhold 0 vout 0 {ratio:.6f}
 shold xdut.fb fbhold holdon 0 swhold
 vhold holdon 0 pwl(0 1 {hold:.3e} 1 {release:.3e} 0)
@@ -82,7 +83,7 @@ rusage time
 
 # The light window is one call period from the first call after the step. Its first call comes anywhere
 # within a period of the step, so a run planned for the worst case ends on average 0.8 period later than
-# it need. Bench elements end it at the first burst one window length after the first burst that comes
+# it needs to. Bench elements end it at the first burst one window length after the first burst that comes
 # 2 us or more after the step, which is later than every burst of a call in progress at the step.
 EARLY_END = """
 * EARLY END OF THE RUN, BENCH ELEMENTS ONLY

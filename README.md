@@ -38,9 +38,9 @@ PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit b156a42 (49 minutes on 8 cores,
-354 CPU-minutes). In every converter bench the comparator, the bias generator and the divider are
-their extracted layouts, and the phase generator and power stage are schematics with estimated wire
+The figures below come from `bash .ci/run` on a clean clone of commit 8b7ec8c (28.6 minutes on 8
+cores, 192 CPU-minutes of ngspice analysis). In every converter bench the comparator, the bias
+generator and the divider are their extracted layouts, and the phase generator and power stage are schematics with estimated wire
 loads, so signoff reports the rows as met on the schematic. Corners are typical (tt, 3.0 V, 27 C), slow
 (ss, 2.7 V, 0 C, rhigh and MIM worst case) and fast (ff, 3.3 V, 70 C, best case), and the supply of a
 row overrides the corner's where the row names one.
@@ -57,12 +57,12 @@ row overrides the corner's where the row names one.
 | Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 25.0 mV | | 5.0 mV | met |
 | Start-up from zero to within 2%, 10 uA | at most 50 us | 20.3 to 27.7 us | slow | 22 us | met |
 | Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 6.9 us | slow, 10 us ramp | 3.1 us | met |
-| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -7.8 to +10.8 mV | fast sample 2 | 9.2 mV | met |
-| Trim insertions, 15 samples | at most 2 | 1 (2 in tt and slow sample 1) | tt sample 1 | 0 | met |
+| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -8.1 to +9.0 mV | fast sample 1 | 11.0 mV | met |
+| Trim insertions, 15 samples | at most 2 | 1 in every sample | | 1 | met |
 | Model against transistors | within 4 points | | | | not built |
 | Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 3 | every corner, 2.7 V | -1 | missed |
 | Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.14 V | fast | 0.09 V | met |
-| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 135 to 235 ns | slow | 15 ns | met |
+| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 134 to 235 ns | slow | 15 ns | met |
 | FB settling to 95% of a step (own row) | at most 100 ns | 2.1 to 2.2 ns | fast | 98 ns | met |
 | Phase 1 length (own row) | 80 to 150 ns | 87.0 to 139.3 ns | fast | 7.0 ns | met |
 | Bias loop overshoot on a step (own row) | at most 10% | under 0.003% | | | met |
@@ -110,8 +110,9 @@ The tests:
 `make layout` runs the Magic scripts in `layout/` into `build/layout/`, and `make plot-layout`
 draws `doc/core_layout.png` from them. `make signoff` runs the whole sign-off of the converter, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
-outside CI (results in `doc/crossings.md`). The clean-clone run of `.ci/run` took 49 minutes on
-8 cores and 354 CPU-minutes, 254 of them in the trim bench, against an aim of 30 minutes.
+outside CI (results in `doc/crossings.md`). The clean-clone run of `.ci/run` took 28.6 minutes on
+8 cores and 192 CPU-minutes, 106 of them in the trim bench; what was changed to get there, with the
+figures before and after, is in `doc/cputime.md`.
 
 ## Tools
 
@@ -133,4 +134,4 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 | `gersc/` | measurements, production trim and CPU-time report, in Python |
 | `tests/` | pytest tests of the measurements and the trim |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, efficiency steps, design failure notes, core layout plot |
+| `doc/` | design review, efficiency steps, CPU time of the sign-off, design failure notes, core layout plot |
