@@ -66,9 +66,9 @@
 ## The trim read the output 1 to 2 mV low after its 20 us settling time
 
 - Seen in trim decks of typical sample 1 at 3.0 V and 10 uA with FB saved (runs outside CI). While
-  VIN ramps and the bias starts, FB rises by about 15 mV although VOUT falls: the tail of the
-  comparator's input pair comes up under its gates, and the trim lines, which swing with VIN, couple
-  into the taps. FB then relaxes through the string with about 7 us (2.5 Mohm against the 2.9 pF of
+  VIN ramps and the bias starts, FB rises by about 15 mV although VOUT falls. The likely paths are the
+  tail of the comparator's input pair, which comes up under its gates, and the trim lines, which swing
+  with VIN beside the taps; the runs did not separate the two. FB then relaxes through the string with about 7 us (2.5 Mohm against the 2.9 pF of
   the speed-up capacitors), and the converter regulates to the pushed FB until it has. At code 8 the
   6 us window that starts at 20 us read 1088.2 mV and the windows from 20 to 40 us 1089.0 mV on
   average, against 1090.1 mV from 40 to 80 us of an 80 us run; the windows from 12 us read up to
@@ -86,8 +86,8 @@
 
 - Replaying the typical converter run at 3.0 V and 10 uA (54 us) with one option loosened at a time:
   trtol 14 ran through in 9% less time with the figures unchanged to four digits, but trtol 30,
-  chgtol 1e-14, reltol 3e-4, and trtol 14 with the trapezoidal method all stopped with "Timestep
-  too small" at 7 to 9 us. The run with reltol 3e-4, saved whole, stops while DONEB falls and MB
+  chgtol 1e-14, reltol 3e-4, trtol 14 with chgtol 1e-14, the trapezoidal method, and the
+  trapezoidal method with trtol 14 all stopped with "Timestep too small", at 4.2 to 27.2 us. The run with reltol 3e-4, saved whole, stops while DONEB falls and MB
   rises in the phase generator at the end of phase 1; no node was yet NaN at the last point.
 - A 50 ns TMAX in the trim decks stopped two of the first ten slow-corner runs (at 1.1 us, after the
   supply ramp, and at 15.3 us); both ran through with the 5 ns of TSTEP.
@@ -95,8 +95,9 @@
   clean-clone run, while all 58 trim runs went through with it; only the trim decks use it.
 - That stop, replayed and saved whole, came while the request latch of MB and M in the phase
   generator flipped under DONEB, which the timer pulls down slowly. A buffer of two inverters between
-  DONEB and the latch's reset carried that replay to 20 us, but the five loosened replays at tt still
-  stopped with it, at 1.7, 4.2, 14.2, 15.2 and 34.7 us, so the buffer was not kept and the cause is
+  DONEB and the latch's reset carried that replay to 20 us, but five loosened replays at tt (chgtol,
+  trapezoidal with trtol 14, trtol 14 with chgtol, trtol 30, reltol) still stopped with it, at 1.7,
+  4.2, 14.2, 15.2 and 34.7 us, so the buffer was not kept and the cause is
   still open.
 - So the options stay as they are. TMAX is raised only where a run at the bench's own conditions
   showed the same figures: 50 ns in `noload` (idle current 0.600067 against 0.600181 uA, burst
