@@ -2,7 +2,8 @@
 
 The clean-clone run of `.ci/run` on commit b156a42 took 49 minutes on 8 cores and 365 CPU-minutes
 of ngspice analysis, 72% of them in the trim. The clean-clone run on commit 8b7ec8c took 28.6
-minutes and 192 CPU-minutes, 55% of them in the trim. Both runs are `CI=true bash .ci/run` with an
+minutes and 192 CPU-minutes, 55% of them in the trim; a second one on b055d6c, which changed only
+comments and documents, took 27.4 minutes and 188 CPU-minutes with the same figures. Both runs are `CI=true bash .ci/run` with an
 empty HOME on this machine; "before" and "after" below are those two runs, with the same netlists
 (schematic phase generator and power stage, extracted comparator, bias generator and divider). This
 page lists what changed, and for each bench whose step or length changed, its figures in both runs.
@@ -34,8 +35,9 @@ runs by up to 12%, which is the spread of this machine's speed from run to run.
   measures from 6 us instead of 20 us (Converter and benches failures, "The trim read the output 1 to
   2 mV low"). The measured mean moves by design: the old start read the settled output 1.1 mV low
   on average, and 1.9 mV low in its first window (typical sample 1, code 8, 3.0 V, 10 uA, against the
-  40 to 80 us mean of an 80 us run, 1090.1 mV). With the hold the 6 us windows from 8 to 40 us
-  average 1090.1 mV, with a standard deviation of 0.5 mV from window to window.
+  40 to 80 us mean of an 80 us run, 1090.1 mV). With the hold (until 6 us in that run) the 6 us
+  windows from 8 to 40 us average 1090.1 mV, with a standard deviation of 0.5 mV from window to
+  window. At the slow corner a hold until 4 us gave the same windows as one until 6 us.
 - Each check supply is one run: 10 uA first, then the load steps to 1 uA, and the light window is
   one call period from the first call after the step. Bench elements end the run at the burst that
   closes that window (a latch armed by the first burst 2 us or more after the step, and a ramp of
