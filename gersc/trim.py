@@ -33,8 +33,9 @@ CFLY = 10e-12
 CLOCK_PERIOD = 0.5e-6
 CALL_FLOOR = 2e-6
 
-# A failed operating point silently becomes a transient one, which leaves the latches undefined.
-REFUSED = ("Transient op started", "Timestep too small")
+# A failed operating point silently becomes a transient one, which leaves the latches undefined. An
+# error line means a part of the deck was not taken, as when the early end's node was not saved.
+REFUSED = ("Transient op started", "Timestep too small", "Error:")
 FINISHED = "Total analysis time"
 
 DECK = """Gersc trim run {name}
@@ -125,7 +126,7 @@ def burst_period(vdd, iload):
 
 
 def check_log(path):
-    """Refuses a run that fell back to a transient operating point, stopped early or left no log."""
+    """Refuses a run that fell back to a transient operating point, stopped, printed an error or left no log."""
     try:
         with open(path, errors="replace") as handle:
             text = handle.read()

@@ -262,3 +262,10 @@ def test_pair_run_ends_one_light_window_after_the_armed_burst(tmp_path, monkeypa
 def test_longer_retry_and_single_load_run_to_their_planned_end(tmp_path, monkeypatch):
     assert "stop when" not in written_deck(tmp_path, monkeypatch, trim.CHECK_LOADS, trim.SPARES[1])
     assert "stop when" not in written_deck(tmp_path, monkeypatch, (10e-6,), trim.SPARES[0])
+
+
+def test_log_with_an_error_line_is_refused(tmp_path):
+    log = tmp_path / "trim04.log"
+    log.write_text("Error: v(endnow): no such node\nTotal analysis time (seconds) = 90\n")
+    with pytest.raises(MeasureError, match="Error"):
+        trim.check_log(str(log))

@@ -65,7 +65,9 @@
 
 ## The trim read the output 1 to 2 mV low after its 20 us settling time
 
-- Seen in trim decks of typical sample 1 at 3.0 V and 10 uA with FB saved (runs outside CI). While
+- Seen in trim decks of typical sample 1 at 3.0 V and 10 uA with FB saved (runs outside CI, with the
+  comparator, bias generator and divider extracted and the phase generator and power stage as
+  schematics, as in every trim run). While
   VIN ramps and the bias starts, FB rises by about 15 mV although VOUT falls. The likely paths are the
   tail of the comparator's input pair, which comes up under its gates, and the trim lines, which swing
   with VIN beside the taps; the runs did not separate the two. FB then relaxes through the string with about 7 us (2.5 Mohm against the 2.9 pF of
@@ -104,3 +106,19 @@
   period the same, 684 against 995 s) and 2 ns in the release bench, whose TSTEP is 0.5 ns (release
   171.40 against 171.45 ns at tt, 21 against 81 s). In the converter deck 50 ns saved 7% at 10 uA
   and nothing at 1 uA, which is not worth the risk of a stop.
+
+## Slips in the trim's new windows
+
+Met while bringing the trim's CPU time down, in local trim runs on the same netlists.
+
+- A 4 us window at 2.7 V was read as short when its closing call came exactly 4 us after its first:
+  calls start on clock edges, and the two times differed by a few picoseconds the wrong way. Fix:
+  every window is a quarter of a clock period shorter, with a test whose closing call comes 10 ns
+  early.
+- At 2.7 V and 10 uA a call takes two or three bursts and comes every 2 to 3 us, so two call periods
+  of spare time, counted from the charge of one burst (1 us), left the heavy window of typical
+  sample 3 unfinished at the load step, and the run was repeated. Fix: the spare is counted from a
+  call period of at least 2 us.
+- The first early end stopped on a node that the deck did not save. ngspice printed "Error: no such
+  node" at every step, never stopped, and the run went on to its planned end with nothing refused.
+  Fix: the node is saved, and the trim now refuses a run whose log has an error line.
