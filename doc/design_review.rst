@@ -158,8 +158,9 @@ the failing case as it was measured on the schematic, and the repair that the de
      - ``tests/test_trim.py`` (refused logs, missing log); ``trim`` on every corner and sample.
    * - F5
      - CI took about 40 minutes and 310 CPU-minutes, 77% of it in the trim.
-     - moderate (closed: the clean-clone run of commit 8b7ec8c took 28.6 minutes and 192
-       CPU-minutes, 106 of them in the trim)
+     - moderate (open: three clean-clone runs of this code took 28.6, 27.4 and 30.1 minutes and 188
+       to 211 CPU-minutes, about 105 of them in the trim; the same decks vary by up to 12% in CPU
+       time from run to run, so the 30 minutes are not met reliably)
      - The trim holds FB at the string's nominal ratio of VOUT while the supply ramps, measures from
        6 us instead of 20 us, and takes both loads of a check supply in one run, with the load
        stepping after the heavy window; its decks use KLU. ``noload`` steps up to 50 ns and the

@@ -3,7 +3,9 @@
 The clean-clone run of `.ci/run` on commit b156a42 took 49 minutes on 8 cores and 365 CPU-minutes
 of ngspice analysis, 72% of them in the trim. The clean-clone run on commit 8b7ec8c took 28.6
 minutes and 192 CPU-minutes, 55% of them in the trim; a second one on b055d6c, which changed only
-comments and documents, took 27.4 minutes and 188 CPU-minutes with the same figures. Both runs are `CI=true bash .ci/run` with an
+comments and documents, took 27.4 minutes and 188 CPU-minutes, and a third on da6e3ef, which also
+refuses trim logs with error lines, took 30.1 minutes and 211 CPU-minutes, both with the same
+figures. The 30 minutes are therefore not met reliably. The first two runs are `CI=true bash .ci/run` with an
 empty HOME on this machine; "before" and "after" below are those two runs, with the same netlists
 (schematic phase generator and power stage, extracted comparator, bias generator and divider). The
 replays and local runs quoted below use the same netlists. This page lists what changed, and for
