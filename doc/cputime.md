@@ -5,8 +5,9 @@ of ngspice analysis, 72% of them in the trim. The clean-clone run on commit 8b7e
 minutes and 192 CPU-minutes, 55% of them in the trim; a second one on b055d6c, which changed only
 comments and documents, took 27.4 minutes and 188 CPU-minutes, and a third on da6e3ef, which also
 refuses trim logs with error lines, took 30.1 minutes and 211 CPU-minutes, both with the same
-figures. The 30 minutes are therefore not met reliably. The first two runs are `CI=true bash .ci/run` with an
-empty HOME on this machine; "before" and "after" below are those two runs, with the same netlists
+figures. The 30 minutes are therefore not met reliably. Every run is `CI=true bash .ci/run` with an
+empty HOME on this machine; "before" and "after" below are the runs of b156a42 and 8b7ec8c, with
+the same netlists
 (schematic phase generator and power stage, extracted comparator, bias generator and divider). The
 replays and local runs quoted below use the same netlists. This page lists what changed, and for
 each bench whose step or length changed, its figures in both runs.
