@@ -1,4 +1,4 @@
-"""CPU and wall time of each bench in a signoff run, from ngspice's analysis times and the run folders."""
+"""CPU and wall time of each bench in a signoff run, from the run folders and ngspice's analysis times."""
 import pathlib
 import re
 import sys
@@ -6,15 +6,35 @@ import sys
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
+def run_folders(root):
+    """Run folders of each bench below root: one for each corner, sample and parameter set."""
+    folders = {}
+    for folder in sorted(pathlib.Path(root).glob("*/spec/*/*/")):
+        if folder.is_dir():
+            folders.setdefault(folder.parts[-2], []).append(folder)
+    return folders
+
+
+def folder_time(folder):
+    """Seconds of analysis over every ngspice log in a run folder, and how many analyses printed one."""
+    seconds = []
+    for log in sorted(folder.glob("*.log")):
+        seconds += [float(value) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
+    return sum(seconds), len(seconds)
+
+
 def bench_times(root):
-    """Seconds of analysis and count of ngspice runs for each bench below root."""
+    """Seconds of analysis and count of run folders for each bench below root."""
     times = {}
-    for log in sorted(pathlib.Path(root).glob("*/spec/*/*/*.log")):
-        bench = log.parts[-3]
-        seconds = [float(value) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
-        total, runs = times.get(bench, (0.0, 0))
-        times[bench] = (total + sum(seconds), runs + len(seconds))
+    for bench, folders in run_folders(root).items():
+        times[bench] = (sum(folder_time(folder)[0] for folder in folders), len(folders))
     return times
+
+
+def silent_runs(root):
+    """Run folders in which no ngspice log printed an analysis time, as BENCH/FOLDER."""
+    return [f"{bench}/{folder.name}" for bench, folders in run_folders(root).items()
+            for folder in folders if folder_time(folder)[1] == 0]
 
 
 def folder_span(folder):
@@ -37,7 +57,7 @@ def main(argv):
         print("usage: python3 -m gersc.cputime BUILD_SIGNOFF_FOLDER", file=sys.stderr)
         return 2
     times = bench_times(argv[0])
-    if not any(runs for _, runs in times.values()):
+    if not any(total for total, _ in times.values()):
         print(f"cputime: no ngspice analysis time found below {argv[0]}", file=sys.stderr)
         return 1
     walls = bench_walls(argv[0])
@@ -45,6 +65,11 @@ def main(argv):
     for bench, (total, runs) in sorted(times.items()):
         print(f"{bench:24s} {runs:5d} {total:9.1f} {walls.get(bench, 0.0):14.1f}")
     print(f"{'all':24s} {sum(r for _, r in times.values()):5d} {sum(t for t, _ in times.values()):9.1f}")
+    silent = silent_runs(argv[0])
+    if silent:
+        print("runs that printed no analysis time (DC analyses print none), counted at 0 CPU s:")
+        for run in silent:
+            print(f"  {run}")
     return 0
 
 

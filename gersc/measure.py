@@ -95,8 +95,8 @@ def burst_window(starts, earliest, length):
     return float(first[0]), float(later[-1])
 
 
-def efficiency(columns, start, stop, cfly):
-    """Energy out of the VOUT pin, plus the change stored on CFLY, over the energy from VIN."""
+def energies(columns, start, stop, cfly):
+    """Energy out of the VOUT pin plus the change stored on CFLY, and the energy from VIN, in J."""
     needed = ["v(vout)", "i(vpin)", "v(vin)", "i(vin)", "v(xdut.xpower.ct)", "v(xdut.xpower.cb)"]
     missing = [name for name in needed if name not in columns]
     if missing:
@@ -110,7 +110,13 @@ def efficiency(columns, start, stop, cfly):
         raise MeasureError("no energy was drawn from VIN in the window")
     fly = columns["v(xdut.xpower.ct)"] - columns["v(xdut.xpower.cb)"]
     stored = 0.5 * cfly * (np.interp(stop, time, fly) ** 2 - np.interp(start, time, fly) ** 2)
-    return 100.0 * (delivered + stored) / drawn
+    return delivered + stored, drawn
+
+
+def efficiency(columns, start, stop, cfly):
+    """Energy out of the VOUT pin, plus the change stored on CFLY, over the energy from VIN."""
+    out, drawn = energies(columns, start, stop, cfly)
+    return 100.0 * out / drawn
 
 
 def bursts_per_call(time, comp, g2, threshold, grace=50e-9):

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from gersc.measure import (MeasureError, burst_window, bursts_per_call, crossings, efficiency, finite,
+from gersc.measure import (MeasureError, burst_window, bursts_per_call, crossings, energies, finite,
                            load_columns, mean, peak_to_peak, settle_time)
 
 CFLY = 10e-12            # nominal; at window ends on burst starts its stored energy changes by under 0.01%
@@ -30,8 +30,11 @@ def converter(folder):
               if start <= rise < stop]
     if not counts:
         raise MeasureError("no whole call of the comparator lies in the window")
+    out, drawn = energies(columns, start, stop, CFLY)
     return {
-        "eff_pct": efficiency(columns, start, stop, CFLY),
+        "eff_pct": 100.0 * out / drawn,
+        "p_in_uw": 1e6 * drawn / (stop - start),
+        "p_out_uw": 1e6 * out / (stop - start),
         "vout_mean": mean(time, columns["v(vout)"], start, stop),
         "ripple_mv": 1e3 * peak_to_peak(time, columns["v(vout)"], start, stop),
         "bursts_max": max(counts),

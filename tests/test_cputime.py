@@ -36,3 +36,16 @@ def test_longest_run_of_each_bench(tmp_path, first, second):
         os.utime(folder / "deck.sp", (start, start))
         os.utime(folder / "run.log", (end, end))
     assert cputime.bench_walls(tmp_path)["trim"] == 600.0
+
+
+def test_every_run_folder_counts_and_silent_ones_are_listed(tmp_path, capsys):
+    _log(tmp_path, "bias_loop", "tt", "DC analysis done\n")
+    _log(tmp_path, "trim", "tt_seed1", "Total analysis time (seconds) = 4\n")
+    (tmp_path / "gersc" / "spec" / "trim" / "tt_seed1" / "trim02.log").write_text(
+        "Total analysis time (seconds) = 6\n")
+    times = cputime.bench_times(tmp_path)
+    assert times["bias_loop"] == (0.0, 1)
+    assert times["trim"] == (10.0, 1)
+    assert cputime.silent_runs(tmp_path) == ["bias_loop/tt"]
+    assert cputime.main([str(tmp_path)]) == 0
+    assert "bias_loop/tt" in capsys.readouterr().out
