@@ -1,0 +1,79 @@
+"""Efficiency against load from the model at each corner and supply, with the transistor points of a sign-off."""
+import csv
+import json
+import pathlib
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from gersc import model
+
+CORNERS = ("slow", "tt", "fast")
+SUPPLIES = (2.7, 3.0, 3.3)
+LOADS = np.geomspace(1e-6, 10e-6, 25)
+FOLDER = re.compile(r"^(tt|slow|fast)_vdd_([0-9.]+)$")
+POINT = re.compile(r"^(tt|slow|fast)\b.*?iload=([0-9.e+-]+).*?vdd=([0-9.]+)")
+
+
+def curves(root):
+    """Model efficiency in percent against LOADS, keyed by (corner, vdd), from the model_blocks run folders."""
+    found = {}
+    for path in sorted(pathlib.Path(root).glob("*/model_parameters.json")):
+        match = FOLDER.match(path.parent.name)
+        if not match:
+            continue
+        parameters = model.Parameters(**json.loads(path.read_text())).check()
+        key = (match.group(1), float(match.group(2)))
+        found[key] = [model.efficiency(parameters, load) for load in LOADS]
+    missing = [(corner, vdd) for corner in CORNERS for vdd in SUPPLIES if (corner, vdd) not in found]
+    if missing:
+        raise SystemExit(f"plot_model: no model parameters for {missing} below {root}")
+    return found
+
+
+def transistor_points(values_csv):
+    """(corner, vdd, load, efficiency) of every converter efficiency figure in a sign-off's values.csv."""
+    points = []
+    with open(values_csv) as handle:
+        for row in csv.DictReader(handle):
+            if not row["row"].startswith(("efficiency", "efficiency_extracted", "efficiency_light")):
+                continue
+            match = POINT.match(row["where"])
+            if match:
+                points.append((match.group(1), float(match.group(3)), float(match.group(2)), float(row["value"])))
+    return points
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: plot_model.py OUT.png MODEL_BLOCKS_RUN_FOLDER [VALUES_CSV]", file=sys.stderr)
+        return 2
+    found = curves(argv[1])
+    points = transistor_points(argv[2]) if len(argv) == 3 else []
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.4), sharey=True)
+    colours = dict(zip(SUPPLIES, ("tab:blue", "tab:green", "tab:red")))
+    for axis, corner in zip(axes, CORNERS):
+        for vdd in SUPPLIES:
+            axis.plot(1e6 * LOADS, found[(corner, vdd)], color=colours[vdd], label=f"model, {vdd} V")
+        for point_corner, vdd, load, value in points:
+            if point_corner == corner and vdd in colours:
+                axis.plot(1e6 * load, value, "o", color=colours[vdd], markerfacecolor="none")
+        axis.axhline(52, color="grey", linewidth=0.8, linestyle="--")
+        axis.set_xscale("log")
+        axis.set_title(corner)
+        axis.set_xlabel("load (uA)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("efficiency (%)")
+    axes[0].legend(fontsize=7, loc="lower right")
+    figure.suptitle("Model from block decks (lines), transistors with the core extracted (circles)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(argv[0], dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,119 @@
+# Loss and error model
+
+The model in `gersc/model.py` predicts the converter's efficiency, mean output, ripple and trim reach
+from figures measured on its blocks. `gersc/characterise.py` measures those figures with five short
+decks at the corner of the sign-off run, on the same netlists as the converter benches (comparator,
+bias generator and divider extracted, phase generator and power stage as schematics with estimated
+wire loads). The `model_blocks` bench runs the block decks and the model at every corner, and the
+`model` bench also runs the whole converter at tt, 3.0 V and 10 uA and prints both efficiencies.
+
+## Equations
+
+One burst moves the flying charge q = s CFLY (VIN - 2 VOUT) from VIN into CFLY and again from CFLY
+into VOUT. CT swings from VOUT to VIN and back, so its capacitance to ground C_top draws
+C_top (VIN - VOUT) from VIN and returns it to VOUT. CB swings from 0 to VOUT and back, so C_bottom
+takes C_bottom VOUT from the output and dumps it to ground. Per burst:
+
+- charge from VIN into the stage: q + C_top (VIN - VOUT)
+- charge into VOUT: 2 q + C_top (VIN - VOUT) - C_bottom VOUT
+
+The burst rate f_b follows from the charge balance at VOUT, with the load and the divider string:
+f_b = (I_load + VOUT / R_string) / (charge into VOUT). The input power is the output power plus these
+losses:
+
+| Term | Power |
+|---|---|
+| charge sharing (the 2 VOUT / VIN bound) | f_b q (VIN - 2 VOUT) |
+| top plate | f_b C_top (VIN - VOUT)^2 |
+| bottom plate | f_b C_bottom VOUT^2 |
+| drive | VIN f_b Q_drive |
+| clock buffers, every edge | VIN f_clk Q_clock |
+| bias generator | VIN I_bias |
+| comparator | VIN (I_comp + f_call Q_call) |
+| divider string | VOUT^2 / R_string |
+
+I_comp is the comparator's current with COMP low, moved towards its current with COMP high for the
+share of time that a call keeps COMP high. Q_call is the comparator's charge above its quiescent
+current over one trip on the 10 uA droop and one release at 5 mV overdrive, plus the crowbar of the
+request latch's input on both COMP edges.
+
+The output sits at the comparator's threshold (VREF + offset) / ratio(code). After the trip it droops
+at (I_load + I_string) / 1 nF until the burst has landed, half a clock period plus 220 ns on average,
+then steps by the burst charge. The mean is the middle of that sawtooth, and the ripple adds the
+droop of a whole clock period. A call takes one more burst for each clock period that the landing
+plus the comparator's release (interpolated in its overdrive after the step) overruns.
+
+## Block decks
+
+| Deck | What it measures |
+|---|---|
+| `model_divider` | FB over VOUT at each code (DC), string current at 1.10 V |
+| `model_comparator_slow` | offset, trip edge of Z and currents of the comparator and bias generator, on a 1 mV/us droop at VOUT |
+| `model_comparator_steps` | trip on a 10 mV/us droop, release after steps to 2, 5 and 10 mV overdrive, charge of a call |
+| `model_comparator_noise` | noise at the DC trip (below) |
+| `model_stage` | phase generator charge per clock period and per burst, stage charge from VIN and into a held 1.10 V VOUT, three bursts |
+| `model_plates` | CFLY, C_top and C_bottom from the charge of 0.2 V ramps of VOUT and VIN with the switches held in five states |
+
+The share s comes from the stage deck's charge into VOUT. It is 1.00 to 1.02 because CFLY is measured
+at 1.0 to 1.2 V across it and the MIM's capacitance grows a little with the 1.9 V it sees in phase 1.
+The stage's input charge that the equations give from s, C_top and C_bottom agrees with the deck's own
+within 0.3% at every corner.
+
+## Agreement with the transistors
+
+The first line comes from `signoff sim signoff/gersc.toml model --corner tt` (model bench on commit
+beb399e, schematic phase generator and power stage, extracted core). The slow and fast lines compare
+`make model-curves` (same netlists, 3.0 V) with `efficiency_extracted` of the clean-clone CI run of
+4294e1f, whose netlists are the same.
+
+| 3.0 V, 10 uA | slow | tt | fast |
+|---|---|---|---|
+| model, efficiency | 60.4% | 57.7% | 53.2% |
+| transistors, efficiency with the core extracted | 61.7% | 58.3% | 53.4% |
+| model less transistors | -1.3 points | -0.6 points | -0.2 points |
+| model, input power | 18.24 uW | 19.08 uW | 20.72 uW |
+| model, mean output / ripple | 1.1023 V / 24.7 mV | 1.1020 V / 23.2 mV | 1.1015 V / 21.5 mV |
+
+At tt the converter run of the model bench gives 1.0999 V mean output, 25.0 mV ripple, 1.24 bursts a
+call on average and 18.83 uW of input power, against 1.1020 V, 23.2 mV, one burst and 19.08 uW from
+the model. The model places the mean 2 mV high because it takes the threshold from a slow droop,
+while the converter trips on a 10 mV/us droop. The model knows no drift of the comparator's sink
+reference, which gives the converter its second and third bursts at 2.7 V.
+
+The losses at tt, 3.0 V, 10 uA (model, same run):
+
+| Term | Power |
+|---|---|
+| charge sharing | 4.03 uW |
+| comparator | 1.68 uW |
+| drive | 1.56 uW |
+| bias generator | 0.28 uW |
+| clock buffers | 0.26 uW |
+| divider string | 0.11 uW |
+| top and bottom plates | 0.14 uW |
+
+`doc/model_efficiency.png` shows efficiency against load from 1 to 10 uA at 2.7, 3.0 and 3.3 V at
+each corner (`make model-curves`, model only until a sign-off's values are beside it). At tt, 2.7 V
+and 1 uA the model gives 35.3%, against 35.4% from the converter bench in CI.
+
+![Model efficiency against load](model_efficiency.png)
+
+## Comparator noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's
+noise is an estimate. The noise deck finds the DC trip (COMP at VIN/2) with the bias generator and the
+divider in place, runs `.noise` from the reference input to the second-stage output Y from 10 Hz to
+10 GHz, and divides the integrated output noise by the gain at 10 Hz. The comparator's own output
+stage sets the band. The figure is compared with the distance that FB moves while the trip edge of Z
+is in progress (20% to 80% of VIN) on the slowest droop, 1 mV/us at VOUT (1 uA into 1 nF).
+
+| Slowest droop | slow | tt | fast |
+|---|---|---|---|
+| noise at FB, rms (estimate) | 52 uV | 58 uV | 179 uV |
+| trip edge of Z | 173 ns | 147 ns | 141 ns |
+| FB travel during the edge | 94 uV | 80 uV | 77 uV |
+| noise over travel | 0.55 | 0.73 | 2.3 |
+
+At the fast corner the noise is the larger, so extra edges on COMP are to be expected there in
+silicon on a slow droop. The decision stage needs hysteresis or regeneration that ngspice runs
+through (the latch of Z and W1 that stopped it is described in the comparator's failure notes).
