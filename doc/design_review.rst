@@ -246,3 +246,88 @@ decks (LU.b in the main deck's latch-up table, and M1.e, M1.f, Mn.e, Mn.f and TM
 DRC runs those decks on every drawn block. The project writes no script that repeats a check that
 signoff makes, so these rules are judged only by the ``drc`` item of ``signoff/comparator.toml``,
 ``signoff/bias_gen.toml`` and ``signoff/divider.toml``.
+
+Review of the sink leg and the tracking timer
+---------------------------------------------
+
+Two changes were proposed after the drawn core was read: a bias generator leg for the comparator's
+sink rail SNK (a PMOS mirror of the master into a diode-connected NMOS master with 1 pF to VSS, and a
+precharge replica), and a phase-1 timer whose trip level is taken across an rhigh that carries a copy
+of the ramp current, with a MOS gate capacitance for the ramp. Before either was designed, both were
+read against the specification and the plan by a reviewer who had no part in them. The reviewer
+built the sink leg at schematic level beside the extracted comparator and bias generator, in decks of
+its own, and worked the timer through with simulated corner factors. Neither change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The leg does not remove the third burst. Converter at tt, 2.7 V, 10 uA, 150 us with the leg: 16
+       of 70 calls take 3 bursts. SNK at each rise of COMP stays within 0.5683 to 0.5704 V, yet the
+       release after the last burst still drifts from 249 to 476 ns over a 66 us cycle. SNK forced
+       from a source at 0.5712 and 0.5800 V gives 184.2 and 181.4 ns on the release bench, so the
+       drift of SNK explains about 3 ns of the 214 ns.
+     - serious
+     - The leg is not built. The cause is sought in the overdrive left after the last burst of a
+       call, which follows the call's phase against the clock (row K1).
+     - ``converter`` at 2.7 V, every corner (``bursts_max``).
+   * - S2
+     - A stiff SNK removes the kick that speeds the comparator's edges. Release bench, local
+       reference against the leg: 235.6 against 250.3 ns at slow (limit 250 ns), 171.7 against
+       183.3 ns at tt, 134.7 against 142.0 ns at fast. Trip charge 0.29 against 0.76 pC at tt. By hand
+       this would take the fast corner's 53.4% to 51.5 to 52.3%.
+     - serious
+     - Not built (S1). A decoupled SNK would need a decision stage that is strong on its own edge.
+     - ``comparator_release`` at slow, ``efficiency_extracted`` at fast.
+   * - S3
+     - A 1u/4u master at IB puts SNK at 0.566 V, not at the 0.580 V of the 0.25u/4u diode at IB/4, so the
+       sinks would carry about 0.68 times their current.
+     - minor
+     - Not built (S1).
+     - Release bench printing the SNK level.
+   * - S4
+     - ``bias_startup`` judges the tail current and NCAS only, so a rail that never rose would not be
+       seen.
+     - moderate
+     - Not built (S1). A new rail of the generator must join the start-up criterion.
+     - ``bias_startup``.
+   * - S5
+     - With the leg the generator draws about 125 nA at tt against its 100 nA budget, and the
+       comparator's own IB/4 for SNKH stays.
+     - minor
+     - Not built (S1).
+     - ``model`` prints ``i_bias_na`` (94 nA at tt today).
+   * - T1
+     - A trip across rhigh with a MOS gate ramp follows R times C: 1.329 times tt at slow, 0.679 at fast,
+       0.750 and 1.250 at the two crossings for rhigh (with its -2300 ppm/K), 0.964 to 1.039 for the gate
+       capacitance. The product spans 1.85 to 1.87 against the 1.875 of the 80 to 150 ns window, before
+       the sense chain's 22 to 39 ns and the mismatch of the ramp-to-copy mirror (a 3% ratio error
+       puts the ff crossing at about 154 ns).
+     - serious
+     - Not built. Attempts at the timer are recorded in the phase generator's failure notes (row K3).
+     - ``phases`` at the corners and the crossings.
+   * - T2
+     - The copy current's reference resistor, about 5.9 Mohm for a 1.2 V trip at 8 IB, needs about
+       0.55 us to settle if switched on in phase 1 only, and kept on at 8 IB it costs about 1 uW at
+       fast, which takes 53.4% to about 50.9% (hand estimates).
+     - serious
+     - Not built (T1).
+     - ``efficiency_extracted`` at fast, ``phases``.
+
+The reviewer found holding: 1 pF on SNK does stop its swing (9 mV in the converter run), a precharge
+replica would be needed for it and is workable, the decoupling belongs to VSS because the sinks are
+NMOS, and a trip across rhigh does free the length of VIN and the MOS thresholds.
+
+Logic
+-----
+
+The macro has no synthesised logic. The phase generator's request latch, timer and non-overlap gates
+are hv transistors, because the kit's standard cells are 1.2 V cells and the loop must start from the
+cell alone, and the trim code comes in on static pins. There is therefore no logic bench, no
+OpenROAD flow and no logic fault.
