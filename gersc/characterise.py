@@ -240,7 +240,8 @@ rusage time
 .end
 """
 
-# At the DC trip, noise at the second-stage output over its gain from the reference input
+# At the DC trip, noise at the second-stage output over its gain from the reference input: over the
+# whole band, and above the frequency whose period is 2 pi times the trip edge of Z
 NOISE = """
 .csparam vdd={vdd}
 .control
@@ -256,6 +257,9 @@ let gain = onoise_spectrum[0] / inoise_spectrum[0]
 let noise = noise2.onoise_total / gain
 echo "gain = $&gain"
 echo "noise = $&noise"
+noise v(xdut.y) vref dec 20 {edge_low:.3e} {band_high:.3e}
+let noise_fast = noise4.onoise_total / noise1.gain
+echo "noise_fast = $&noise_fast"
 rusage time
 .endc
 .end
@@ -358,6 +362,8 @@ def comparator(runner, ratio):
                                 quiet=start - 3e-6, start=start))
     slow = need(runner.run("model_comparator_slow", body, "Gersc model: comparator on the slowest droop"),
                 ["ratio", "offset", "vout_trip", "z_edge", "i_low", "i_bias"], "model_comparator_slow")
+    if slow["z_edge"] <= 0:
+        raise MeasureError("model_comparator_slow: Z did not fall through 80% and then 20% of VIN")
 
     # Steps around the trip that the slow droop found
     trip, ratio = slow["vout_trip"], slow["ratio"]
@@ -392,9 +398,10 @@ def comparator(runner, ratio):
     source = f"dc {trip:.6f}"
     body = (COMPARATOR.format(vdd=runner.vdd, pbias=pbias, vref=VREF, source=source)
             + NOISE.format(vdd=runner.vdd, sweep_from=trip - 4e-3 / ratio, sweep_to=trip + 4e-3 / ratio,
-                           sweep_step=0.02e-3 / ratio, band_low=NOISE_BAND[0], band_high=NOISE_BAND[1]))
+                           sweep_step=0.02e-3 / ratio, band_low=NOISE_BAND[0], band_high=NOISE_BAND[1],
+                           edge_low=1 / (2 * math.pi * slow["z_edge"])))
     noise = need(runner.run("model_comparator_noise", body, "Gersc model: comparator noise at its trip"),
-                 ["vout_dc_trip", "gain", "noise"], "model_comparator_noise")
+                 ["vout_dc_trip", "gain", "noise", "noise_fast"], "model_comparator_noise")
     return {
         "offset": slow["offset"],
         "i_bias": slow["i_bias"],
@@ -403,6 +410,7 @@ def comparator(runner, ratio):
         "q_call_comparator": fast["q_window"] - quiet,
         "release": release,
         "noise": noise["noise"],
+        "noise_fast": noise["noise_fast"],
         "trip_edge": slow["z_edge"] * DROOP_SLOW * ratio,
         "z_edge": slow["z_edge"],
     }
@@ -425,7 +433,8 @@ def parameters(runner):
         i_comp_high=found["i_comp_high"], q_call=found["q_call_comparator"] + charges["q_latch"],
         offset=found["offset"], ratios=ratios, r_string=r_string, release=found["release"],
         noise=found["noise"], trip_edge=found["trip_edge"]).check()
-    measured = {"q_stage": charges["q_stage"], "q_out": charges["q_out"], "z_edge": found["z_edge"]}
+    measured = {"q_stage": charges["q_stage"], "q_out": charges["q_out"], "z_edge": found["z_edge"],
+                "noise_fast": found["noise_fast"]}
     return result, measured
 
 
@@ -477,9 +486,11 @@ def report(parameters, measured, iload=10e-6):
         "trim_step_mv": 1e3 * step,
         **{f"release_{1e3 * overdrive:.0f}mv_ns": 1e9 * time for overdrive, time in parameters.release},
         "noise_uv": 1e6 * parameters.noise,
+        "noise_fast_uv": 1e6 * measured["noise_fast"],
         "trip_edge_uv": 1e6 * parameters.trip_edge,
         "z_edge_ns": 1e9 * measured["z_edge"],
         "noise_ratio": model.noise_ratio(parameters),
+        "noise_fast_ratio": measured["noise_fast"] / parameters.trip_edge,
     }
     return lines
 

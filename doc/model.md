@@ -102,18 +102,26 @@ and 1 uA the model gives 35.3%, against 35.4% from the converter bench in CI.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's
 noise is an estimate. The noise deck finds the DC trip (COMP at VIN/2) with the bias generator and the
-divider in place, runs `.noise` from the reference input to the second-stage output Y from 10 Hz to
-10 GHz, and divides the integrated output noise by the gain at 10 Hz. The comparator's own output
-stage sets the band. The figure is compared with the distance that FB moves while the trip edge of Z
-is in progress (20% to 80% of VIN) on the slowest droop, 1 mV/us at VOUT (1 uA into 1 nF).
+divider in place, runs `.noise` from the reference input to the second-stage output Y, and divides the
+integrated output noise by the gain at 10 Hz, so the comparator's own response sets the band. The
+figure is compared with the distance that FB moves while the trip edge of Z is in progress (20% to
+80% of VIN) on the slowest droop, 1 mV/us at VOUT (1 uA into 1 nF). A second figure integrates only
+above 1/(2 pi t_edge), the noise that can change within one trip edge. The figures come from
+`signoff sim signoff/gersc.toml model_blocks --corner tt,slow,fast --at vdd=3.0` on the netlists above.
 
-| Slowest droop | slow | tt | fast |
+| Slowest droop, 3.0 V | slow | tt | fast |
 |---|---|---|---|
-| noise at FB, rms (estimate) | 52 uV | 58 uV | 179 uV |
-| trip edge of Z | 173 ns | 147 ns | 141 ns |
+| noise at FB, rms, 10 Hz to 10 GHz (estimate) | 52 uV | 58 uV | 179 uV |
+| the same above 1/(2 pi t_edge) (estimate) | 1.9 uV | 3.5 uV | 7.3 uV |
+| trip edge of Z, t_edge | 173 ns | 147 ns | 141 ns |
 | FB travel during the edge | 94 uV | 80 uV | 77 uV |
-| noise over travel | 0.55 | 0.73 | 2.3 |
+| whole-band noise over travel | 0.55 | 0.73 | 2.3 |
+| noise above the edge rate over travel | 0.02 | 0.04 | 0.09 |
 
-At the fast corner the noise is the larger, so extra edges on COMP are to be expected there in
-silicon on a slow droop. The decision stage needs hysteresis or regeneration that ngspice runs
-through (the latch of Z and W1 that stopped it is described in the comparator's failure notes).
+The comparator's gain to Y falls from about 6,600 (fast) to 31,000 (tt) at 10 Hz with a first pole
+near 100 kHz, and most of its noise lies below 1 MHz. At the fast corner the whole-band noise is
+larger than the travel, so by that measure extra edges on COMP are to be expected in silicon, and the
+decision stage would need hysteresis or regeneration that ngspice runs through. Noise that slow moves
+the trip instant from call to call but hardly changes within one 141 ns edge, and the part that can
+change within the edge is a tenth of the travel at every corner. We read the second figure as the
+one that decides chatter, with the caveat that both are estimates from a linearised DC point.
