@@ -294,6 +294,7 @@ class Runner:
         self.ngspice = ngspice
 
     def run(self, name, body, title):
+        """Runs one deck and returns the figures that its log printed."""
         deck = HEAD.format(title=title, header=self.header, netlist=self.netlist) + body
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
             handle.write(deck)
@@ -438,20 +439,13 @@ def parameters(runner):
     return result, measured
 
 
-def converter(folder, header, netlist, root):
+def converter(runner, root):
     """The whole converter at 10 uA from the converter bench's own deck, with this run's netlist."""
     with open(os.path.join(root, "benches", "converter.sp")) as handle:
         lines = handle.read().splitlines()
     body = "\n".join(line.replace("$ROOT", root) for line in lines[1:]) + "\n"
-    deck = HEAD.format(title="Gersc model: whole converter at 10 uA", header=header, netlist=netlist) + body
-    with open(os.path.join(folder, "model_converter.sp"), "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", "model_converter.log", "model_converter.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError("ngspice failed on model_converter.sp, see model_converter.log")
-    check_log(os.path.join(folder, "model_converter.log"))
-    return post.converter(folder)
+    runner.run("model_converter", body, "Gersc model: whole converter at 10 uA")
+    return post.converter(runner.folder)
 
 
 # REPORT
@@ -505,12 +499,12 @@ def main(argv):
     except KeyError as error:
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 2
-    root = os.getcwd()
+    runner = Runner(folder, header, netlist, vdd)
     try:
-        found, measured = parameters(Runner(folder, header, netlist, vdd))
+        found, measured = parameters(runner)
         lines = report(found, measured)
         if whole:
-            transistors = converter(folder, header, netlist, root)
+            transistors = converter(runner, os.getcwd())
             lines.update({
                 "eff_transistor_pct": transistors["eff_pct"],
                 "eff_delta_pts": lines["eff_model_pct"] - transistors["eff_pct"],
