@@ -75,6 +75,33 @@ been redrawn for this version.
 
 ![VOUT, COMP and G2 at the typical corner](doc/converter_tt_3v0_10ua.png)
 
+## Model
+
+`gersc/model.py` is the converter's loss and error model: charge sharing (the 2 VOUT / VIN bound),
+top and bottom plates, drive, clock buffers, bias generator, comparator and divider string, with the
+comparator's offset, the divider's ratio at each code and the release time after a burst for the
+mean output, ripple and trim reach. `gersc/characterise.py` measures its parameters in five block
+decks at the sign-off's corner (the `model_blocks` bench, every corner), and the `model` bench also
+runs the whole converter at tt, 3.0 V and 10 uA and prints the difference (row `model_agreement`).
+The equations, the decks and the agreement at each corner are in `doc/model.md`, and
+`make model-curves` draws efficiency against load from 1 to 10 uA at 2.7, 3.0 and 3.3 V at each
+corner (`doc/model_efficiency.png`).
+
+| 3.0 V, 10 uA, core extracted | slow | tt | fast |
+|---|---|---|---|
+| model | 60.4% | 57.7% | 53.2% |
+| transistors | 61.7% | 58.3% | 53.4% |
+
+The model's figures come from `make model-curves` and the model bench on commit beb399e, the
+transistors' from `efficiency_extracted` of the clean-clone CI run of 4294e1f, on the same netlists.
+
+The comparator's noise is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the model takes `.noise` at the comparator's DC trip, integrated over the
+comparator's own band, and compares it with the distance FB moves during the trip edge on the
+slowest droop (1 uA into 1 nF). Over the whole band the ratio is 0.55, 0.73 and 2.3 at slow, tt and
+fast. Above the frequency whose period is 2 pi times the edge, which is the noise that can change
+within one edge, it is 0.02, 0.04 and 0.09.
+
 ## Layout
 
 The comparator, the bias generator and the trim divider are the drawn core. Each is one Magic Tcl
@@ -124,6 +151,13 @@ analog configuration for each drawn block. The last line of a sign-off run is it
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`, with its reason.
 
+The macro has no synthesised logic: the phase generator's latch, timer and gates are hv
+transistors, and the trim code comes in on static pins. There is therefore no logic bench, no
+OpenROAD flow and no logic fault. The planted faults are two in circuits (a dead-time slip in the
+phase generator, and a top switch drawn ten times wide, which moves the model's drive and plate
+charge and fails the model's own efficiency row), one in the bias generator's start-up and one in
+its layout.
+
 ## Files
 
 | Folder | Contents |
@@ -132,7 +166,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 | `layout/` | Magic Tcl scripts of the drawn core: comparator, bias generator, divider |
 | `spice/gersc.spice` | hand-written top level |
 | `benches/` | ngspice testbenches, one per figure group |
-| `gersc/` | measurements, production trim and CPU-time report, in Python |
-| `tests/` | pytest tests of the measurements and the trim |
+| `gersc/` | measurements, production trim, loss model and its block decks, CPU-time report, in Python |
+| `tests/` | pytest tests of the measurements, the trim and the model; planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, efficiency steps, CPU time of the sign-off, design failure notes, core layout plot |
+| `doc/` | design review, model, efficiency steps, CPU time of the sign-off, design failure notes, plots |
