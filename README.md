@@ -153,10 +153,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 
 The macro has no synthesised logic: the phase generator's latch, timer and gates are hv
 transistors, and the trim code comes in on static pins. There is therefore no logic bench, no
-OpenROAD flow and no logic fault. The planted faults are two in circuits (a dead-time slip in the
-phase generator, and a top switch drawn ten times wide, which moves the model's drive and plate
-charge and fails the model's own efficiency row), one in the bias generator's start-up and one in
-its layout.
+OpenROAD flow and no logic fault. The planted faults are three in circuits (the bias generator's
+start-up capacitor tied to ground, a dead-time slip in the phase generator, and a top switch drawn
+ten times wide, which moves the model's drive and plate charge and fails the model's own efficiency
+row) and one in the layout (the PBIAS track moved beside the precharge node without its shield).
 
 ## Files
 
