@@ -69,11 +69,11 @@ plot-layout: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py doc/core_layout.png build/layout/comparator.gds build/layout/bias_gen.gds build/layout/divider.gds
 
 # Efficiency against load from the model at each corner and supply, outside CI. The transistor points
-# come from the values of the last sign-off in build/signoff/gersc, where there is one. The sweep runs
+# come from the converter runs of the last sign-off in build/signoff/gersc, where there is one. The sweep runs
 # the model's row at supplies that it does not judge, so its verdict is ignored here; the plot refuses
 # a corner or supply without parameters.
 MODEL_RUNS := build/signoff/gersc.sim.model_blocks/spec/model_blocks
 model-curves: netlist layout
 	-signoff sim -j 3 signoff/gersc.toml model_blocks --corner tt,slow,fast --at vdd=2.7,3.0,3.3
 	PYTHONPATH=. $(PYTHON) tools/plot_model.py doc/model_efficiency.png $(MODEL_RUNS) \
-	    $(wildcard build/signoff/gersc/spec/values.csv)
+	    $(wildcard build/signoff/gersc/spec)

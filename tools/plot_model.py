@@ -1,5 +1,4 @@
 """Efficiency against load from the model at each corner and supply, with the transistor points of a sign-off."""
-import csv
 import json
 import pathlib
 import re
@@ -16,7 +15,8 @@ CORNERS = ("slow", "tt", "fast")
 SUPPLIES = (2.7, 3.0, 3.3)
 LOADS = np.geomspace(1e-6, 10e-6, 25)
 FOLDER = re.compile(r"^(tt|slow|fast)_vdd_([0-9.]+)$")
-POINT = re.compile(r"^(tt|slow|fast)\b.*?iload=([0-9.e+-]+).*?vdd=([0-9.]+)")
+RUN = re.compile(r"^(tt|slow|fast)_iload_([0-9.e+-]+)_vdd_([0-9.]+)$")
+EFFICIENCY = re.compile(r"^eff_pct = ([0-9.eE+-]+)$", re.M)
 
 
 def curves(root):
@@ -35,22 +35,25 @@ def curves(root):
     return found
 
 
-def transistor_points(values_csv):
-    """(corner, vdd, load, efficiency) of every converter efficiency figure in a sign-off's values.csv."""
+def transistor_points(spec_folder):
+    """(corner, vdd, load, efficiency) of every converter run of a sign-off, from its post logs."""
     points = []
-    with open(values_csv) as handle:
-        for row in csv.DictReader(handle):
-            if not row["row"].startswith(("efficiency", "efficiency_extracted", "efficiency_light")):
-                continue
-            match = POINT.match(row["where"])
-            if match:
-                points.append((match.group(1), float(match.group(3)), float(match.group(2)), float(row["value"])))
+    for path in sorted(pathlib.Path(spec_folder).glob("*/*/post.log")):
+        if path.parts[-3] not in ("converter", "efficiency_extracted"):
+            continue
+        match = RUN.match(path.parent.name)
+        value = EFFICIENCY.search(path.read_text())
+        if not (match and value):
+            raise SystemExit(f"plot_model: {path} names no corner, load and supply, or prints no eff_pct")
+        points.append((match.group(1), float(match.group(3)), float(match.group(2)), float(value.group(1))))
+    if not points:
+        raise SystemExit(f"plot_model: no converter runs below {spec_folder}")
     return points
 
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print("usage: plot_model.py OUT.png MODEL_BLOCKS_RUN_FOLDER [VALUES_CSV]", file=sys.stderr)
+        print("usage: plot_model.py OUT.png MODEL_BLOCKS_RUN_FOLDER [SIGNOFF_SPEC_FOLDER]", file=sys.stderr)
         return 2
     found = curves(argv[1])
     points = transistor_points(argv[2]) if len(argv) == 3 else []

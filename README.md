@@ -92,8 +92,9 @@ corner (`doc/model_efficiency.png`).
 | model | 60.4% | 57.7% | 53.2% |
 | transistors | 61.7% | 58.3% | 53.4% |
 
-The model's figures come from `make model-curves` and the model bench on commit beb399e, the
-transistors' from `efficiency_extracted` of the clean-clone CI run of 4294e1f, on the same netlists.
+The transistors' figures come from `efficiency_extracted` in the clean-clone CI run of 6e9515e, the
+model's from `model_blocks` in the same run, whose model bench gave a difference of -0.59 points at
+tt. At 2.7 and 3.3 V the model stays within 1.9 points of the converter runs of that CI run.
 
 The comparator's noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the model takes `.noise` at the comparator's DC trip, integrated over the

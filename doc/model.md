@@ -61,24 +61,31 @@ within 0.3% at every corner.
 
 ## Agreement with the transistors
 
-The first line comes from `signoff sim signoff/gersc.toml model --corner tt` (model bench on commit
-beb399e, schematic phase generator and power stage, extracted core). The slow and fast lines compare
-`make model-curves` (same netlists, 3.0 V) with `efficiency_extracted` of the clean-clone CI run of
-4294e1f, whose netlists are the same.
+The transistor figures below come from the clean-clone CI run of commit 6e9515e (`bash .ci/run`,
+converter and efficiency benches, phase generator and power stage as schematics, core extracted).
+The model's come from `make model-curves` on the same netlists, which runs the block decks at each
+corner and supply.
 
-| 3.0 V, 10 uA | slow | tt | fast |
+| 10 uA | slow | tt | fast |
 |---|---|---|---|
-| model, efficiency | 60.4% | 57.7% | 53.2% |
-| transistors, efficiency with the core extracted | 61.7% | 58.3% | 53.4% |
-| model less transistors | -1.3 points | -0.6 points | -0.2 points |
-| model, input power | 18.24 uW | 19.08 uW | 20.72 uW |
-| model, mean output / ripple | 1.1023 V / 24.7 mV | 1.1020 V / 23.2 mV | 1.1015 V / 21.5 mV |
+| 2.7 V, model / transistors | 64.7% / 66.3% | 61.6% / 63.2% | 56.1% / 57.9% |
+| 3.0 V, model / transistors | 60.4% / 61.7% | 57.7% / 58.3% | 53.2% / 53.4% |
+| 3.3 V, model / transistors | 55.7% / 55.6% | 53.4% / 53.5% | 49.3% / 49.8% |
+| 3.0 V, input power, model / transistors | 18.24 / 18.37 uW | 19.08 / 18.83 uW | 20.72 / 20.58 uW |
 
-At tt the converter run of the model bench gives 1.0999 V mean output, 25.0 mV ripple, 1.24 bursts a
-call on average and 18.83 uW of input power, against 1.1020 V, 23.2 mV, one burst and 19.08 uW from
-the model. The model places the mean 2 mV high because it takes the threshold from a slow droop,
-while the converter trips on a 10 mV/us droop. The model knows no drift of the comparator's sink
-reference, which gives the converter its second and third bursts at 2.7 V.
+At tt, 2.7 V and 1 uA the model gives 35.3% against 35.4%. Every point lies within 1.9 points, and
+the model reads low at 2.7 V by 1.6 to 1.9 points. The transistors' figure itself moves by up to
+about 0.8 point with the window, because the energy on the decoupling at the window's ends counts as
+delivered and the output at a burst start varies by up to 5 mV with the call's phase against the
+clock.
+
+The model bench at tt (`signoff sim signoff/gersc.toml model --corner tt`, and the same run in CI)
+gives a difference of -0.59 points. Its converter run gives 1.0999 V mean output, 25.0 mV ripple,
+1.24 bursts a call on average and 18.83 uW of input power, against 1.1020 V, 23.2 mV, one burst and
+19.08 uW from the model. The model places the mean 2 mV high because it takes the threshold from a
+slow droop, while the converter trips on a 10 mV/us droop. It also gives one burst a call at 2.7 V,
+where the converter takes two or three (row `bursts_per_call`), because it knows only the release
+after a step and not the slow trip that precedes it.
 
 The losses at tt, 3.0 V, 10 uA (model, same run):
 
@@ -93,8 +100,7 @@ The losses at tt, 3.0 V, 10 uA (model, same run):
 | top and bottom plates | 0.14 uW |
 
 `doc/model_efficiency.png` shows efficiency against load from 1 to 10 uA at 2.7, 3.0 and 3.3 V at
-each corner (`make model-curves`, model only until a sign-off's values are beside it). At tt, 2.7 V
-and 1 uA the model gives 35.3%, against 35.4% from the converter bench in CI.
+each corner (`make model-curves`), with the converter runs of that CI run as circles.
 
 ![Model efficiency against load](model_efficiency.png)
 
