@@ -54,7 +54,7 @@ def nor3(a, b, c, y, wn=NW, wp=PW, ln=NL, lp=PL, cp=None):
     nmos(y, a, 'VSS', wn, ln); nmos(y, b, 'VSS', wn, ln); nmos(y, c, 'VSS', wn, ln)
 
 P = dict(
- master_w=3, unit_w=0.3, unit_l=0.5, ct_w=2.45, rp_l=40, k_tail=4, k_y=2,
+ k_sink=4, ns_w=0.6, nd_w=0.3, n_l=2, ct_w=2.95, k_x=4, k_y=2,
  diode=1, g4_wn=0.3, g2_wn=0.3, nand_ln=1.2, nor_lp=3, inv_ln=1.5,
 )
 for a in sys.argv[2:]:
@@ -87,36 +87,26 @@ nand2('M', 'CLKI', 'P1B')
 inv('P1B', 'P1')
 
 newrow("PHASE 1 TIMER")
-# Phase 1 ends when TC, ramped down by one sink unit, crosses REF, which sits two units times a MOS
-# resistor below VIN. The ramp then lasts twice the resistor times TC, both MOS, and no longer follows
-# rhigh. Only the start of the sinks and the sense delay, 30 to 60 ns together, still follow IB.
-def sink(d, units, c):
-    for i in range(units):
-        nmos(d, 'NB', 'VSS', P['unit_w'], P['unit_l'], c=c)
-
 pmos('TC', 'P1', 'VIN', PW, PL, c='minimum, TC has the whole rest time to recharge')
-nmos('VSS', 'TC', 'VSS', P['ct_w'], P['ct_w'], c='27 fF of gate plus about 5 fF of junctions, ramps 85 ns to REF at tt, follows the oxide of the resistor')
-pmos('NB_P', 'PBIAS', 'VIN', P['master_w'], 2, c='about 16 IB, short so NB settles in 10 to 20 ns, its ratio to IB does not enter the time')
+cmim('TC', 'VSS', P['ct_w'], P['ct_w'], c='13 fF plus about 4 fF of gates and junctions, sets about 120 ns, centred in 80 to 150 ns over the corners of the real bias')
+pmos('NB_P', 'PBIAS', 'VIN', P['k_sink'], 4, c=f"{int(P['k_sink'])} IB, drawn only in phase 1")
 pmos('NB', 'P1B', 'NB_P', PW, PL)
+nmos('NB', 'NB', 'VSS', P['nd_w'], P['n_l'], c='long, matches the ramp sink')
 nmos('NB', 'P1B', 'VSS', NW, NL)
-sink('NB', 4, c='four diode units, a quarter of the master each')
-sink('TC', 1, c='ramp unit, identical to the reference units')
-pmos('REF', 'VSS', 'VIN', PW, P['rp_l'], c='resistor in triode, about 1.5 Mohm at tt, 0.2 to 0.6 V across it')
-sink('REF', 2, c='reference units, twice the ramp current')
-nmos('MIRROR', 'TC', 'TAIL', 0.6, 1, c='matched pair, small so TC is barely kicked at the start')
-nmos('X', 'REF', 'TAIL', 0.6, 1, c='matched pair')
-sink('TAIL', int(P['k_tail']), c='tail units, set the sense delay')
-for i in range(int(P['diode'])):
-    pmos('MIRROR', 'MIRROR', 'VIN', PW, 1, c='mirror')
-pmos('X', 'MIRROR', 'VIN', PW, 1, c='mirror')
-pmos('X', 'P1', 'VIN', PW, PL, c='holds X high, so the timer does not fire while TC and REF start equal')
-pmos('DONE', 'X', 'VIN', PW, PL)
-sink('DONE', 1, c='holds DONE low until X falls one Vtp')
-nmos('DONE', 'P1B', 'VSS', NW, NL)
-nmos('DONEB', 'DONE', 'VSS', NW, 2, c='long, still well above the 2 IB pull-up')
+nmos('TC', 'NB', 'VSS', P['ns_w'], P['n_l'], c='twice the diode, 8 IB of ramp current')
+if P['diode']:
+    nmos('X', 'TC', 'TS', NW, NL, c='minimum, trips near Vtn plus Vtp')
+    pmos('VSS', 'VSS', 'TS', PW, PL, b='TS', c='one Vtp under the trip, so the ramp height follows the corner like IB')
+else:
+    nmos('X', 'TC', 'VSS', NW, NL)
+pmos('X_P', 'PBIAS', 'VIN', P['k_x'], 4, c='4 IB, starves the gate on the slow ramp')
+pmos('X', 'P1B', 'X_P', PW, PL)
+nmos('X', 'P1B', 'VSS', NW, NL)
+nmos('DONEB', 'X', 'VSS', NW, 2, c='long, stays off at the low level of X (one Vtp)')
 pmos('DONEB_P', 'PBIAS', 'VIN', P['k_y'], 4, c='2 IB, holds DONEB against leakage')
 pmos('DONEB', 'P1B', 'DONEB_P', PW, PL)
 pmos('DONEB', 'P1', 'VIN', PW, PL)
+# No snap device on X: ngspice stopped with a NaN at the regenerative edge of X and DONEB.
 cmim('DONEB', 'VSS', 2, 2, c='6 fF, keeps the edge of DONEB smooth')
 
 newrow("NON-OVERLAP, PHASE 2 GATES")
@@ -136,6 +126,6 @@ inv('A1', 'A1B', wn=0.3, wp=0.6, cp='fan-out of about four')
 inv('A1B', 'G1B', wn=0.5, wp=1.0, cn='S1 gate 30 fF plus route in about 1 ns', cp='S1 gate 30 fF plus route in about 1 ns')
 
 newrow("WIRE ESTIMATES")
-cpara('CLKB', '2f', c='latch clock'); cpara('CLKI', '2f', c='latch clock'); cpara('P1', '3f', c='timer and both sides'); cpara('P1B', '3f', c='timer and both sides'); cpara('TC', '1f', c='short'); cpara('DONEB', '2f', c='back to the latch'); cpara('REF', '2f', c='resistor to pair'); cpara('MIRROR', '1f', c='short'); cpara('TAIL', '1f', c='short'); cpara('X', '2f', c='timer sense node'); cpara('DONE', '2f', c='timer output')
+cpara('CLKB', '2f', c='latch clock'); cpara('CLKI', '2f', c='latch clock'); cpara('P1', '3f', c='timer and both sides'); cpara('P1B', '3f', c='timer and both sides'); cpara('TC', '1f', c='short'); cpara('DONEB', '2f', c='back to the latch'); cpara('X', '2f', c='timer sense node')
 
 open(sys.argv[1], 'w').write('\n'.join(out) + '\n')

@@ -158,438 +158,342 @@ C {lab_pin.sym} 20 370 0 0 {name=l91 lab=VIN}
 C {lab_pin.sym} -20 400 0 0 {name=l92 lab=P1}
 C {lab_pin.sym} 20 430 0 0 {name=l93 lab=TC}
 C {lab_pin.sym} 20 400 0 0 {name=l94 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 400 0 0 {name=M24 l=2.45u w=2.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="27 fF of gate plus about 5 fF of junctions, ramps 85 ns to REF at tt, follows the oxide of the resistor"}
-C {lab_pin.sym} 180 370 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 140 400 0 0 {name=l96 lab=TC}
-C {lab_pin.sym} 180 430 0 0 {name=l97 lab=VSS}
-C {lab_pin.sym} 180 400 0 0 {name=l98 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 400 0 0 {name=M25 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="about 16 IB, short so NB settles in 10 to 20 ns, its ratio to IB does not enter the time"}
-C {lab_pin.sym} 340 370 0 0 {name=l99 lab=VIN}
-C {lab_pin.sym} 300 400 0 0 {name=l100 lab=PBIAS}
-C {lab_pin.sym} 340 430 0 0 {name=l101 lab=NB_P}
-C {lab_pin.sym} 340 400 0 0 {name=l102 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=M26 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 160 400 0 0 {name=C2 model=cap_cmim w=2.95e-6 l=2.95e-6 m=1 spiceprefix=X
+comment="13 fF plus about 4 fF of gates and junctions, sets about 120 ns, centred in 80 to 150 ns over the corners of the real bias"}
+C {lab_pin.sym} 160 370 0 0 {name=l95 lab=TC}
+C {lab_pin.sym} 160 430 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 400 0 0 {name=M24 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+comment="4 IB, drawn only in phase 1"}
+C {lab_pin.sym} 340 370 0 0 {name=l97 lab=VIN}
+C {lab_pin.sym} 300 400 0 0 {name=l98 lab=PBIAS}
+C {lab_pin.sym} 340 430 0 0 {name=l99 lab=NB_P}
+C {lab_pin.sym} 340 400 0 0 {name=l100 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=M25 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 500 370 0 0 {name=l103 lab=NB_P}
-C {lab_pin.sym} 460 400 0 0 {name=l104 lab=P1B}
-C {lab_pin.sym} 500 430 0 0 {name=l105 lab=NB}
-C {lab_pin.sym} 500 400 0 0 {name=l106 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 400 0 0 {name=M27 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 500 370 0 0 {name=l101 lab=NB_P}
+C {lab_pin.sym} 460 400 0 0 {name=l102 lab=P1B}
+C {lab_pin.sym} 500 430 0 0 {name=l103 lab=NB}
+C {lab_pin.sym} 500 400 0 0 {name=l104 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 400 0 0 {name=M26 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="long, matches the ramp sink"}
+C {lab_pin.sym} 660 370 0 0 {name=l105 lab=NB}
+C {lab_pin.sym} 620 400 0 0 {name=l106 lab=NB}
+C {lab_pin.sym} 660 430 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 660 400 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=M27 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 660 370 0 0 {name=l107 lab=NB}
-C {lab_pin.sym} 620 400 0 0 {name=l108 lab=P1B}
-C {lab_pin.sym} 660 430 0 0 {name=l109 lab=VSS}
-C {lab_pin.sym} 660 400 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=M28 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="four diode units, a quarter of the master each"}
-C {lab_pin.sym} 820 370 0 0 {name=l111 lab=NB}
-C {lab_pin.sym} 780 400 0 0 {name=l112 lab=NB}
-C {lab_pin.sym} 820 430 0 0 {name=l113 lab=VSS}
-C {lab_pin.sym} 820 400 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=M29 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="four diode units, a quarter of the master each"}
-C {lab_pin.sym} 980 370 0 0 {name=l115 lab=NB}
-C {lab_pin.sym} 940 400 0 0 {name=l116 lab=NB}
-C {lab_pin.sym} 980 430 0 0 {name=l117 lab=VSS}
-C {lab_pin.sym} 980 400 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 400 0 0 {name=M30 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="four diode units, a quarter of the master each"}
-C {lab_pin.sym} 1140 370 0 0 {name=l119 lab=NB}
-C {lab_pin.sym} 1100 400 0 0 {name=l120 lab=NB}
-C {lab_pin.sym} 1140 430 0 0 {name=l121 lab=VSS}
-C {lab_pin.sym} 1140 400 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 400 0 0 {name=M31 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="four diode units, a quarter of the master each"}
-C {lab_pin.sym} 1300 370 0 0 {name=l123 lab=NB}
-C {lab_pin.sym} 1260 400 0 0 {name=l124 lab=NB}
-C {lab_pin.sym} 1300 430 0 0 {name=l125 lab=VSS}
-C {lab_pin.sym} 1300 400 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=M32 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="ramp unit, identical to the reference units"}
-C {lab_pin.sym} 1460 370 0 0 {name=l127 lab=TC}
-C {lab_pin.sym} 1420 400 0 0 {name=l128 lab=NB}
-C {lab_pin.sym} 1460 430 0 0 {name=l129 lab=VSS}
-C {lab_pin.sym} 1460 400 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=M33 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="resistor in triode, about 1.5 Mohm at tt, 0.2 to 0.6 V across it"}
-C {lab_pin.sym} 1620 370 0 0 {name=l131 lab=VIN}
-C {lab_pin.sym} 1580 400 0 0 {name=l132 lab=VSS}
-C {lab_pin.sym} 1620 430 0 0 {name=l133 lab=REF}
-C {lab_pin.sym} 1620 400 0 0 {name=l134 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 400 0 0 {name=M34 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="reference units, twice the ramp current"}
-C {lab_pin.sym} 1780 370 0 0 {name=l135 lab=REF}
-C {lab_pin.sym} 1740 400 0 0 {name=l136 lab=NB}
-C {lab_pin.sym} 1780 430 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 1780 400 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 400 0 0 {name=M35 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="reference units, twice the ramp current"}
-C {lab_pin.sym} 1940 370 0 0 {name=l139 lab=REF}
-C {lab_pin.sym} 1900 400 0 0 {name=l140 lab=NB}
-C {lab_pin.sym} 1940 430 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 1940 400 0 0 {name=l142 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 400 0 0 {name=M36 l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="matched pair, small so TC is barely kicked at the start"}
-C {lab_pin.sym} 2100 370 0 0 {name=l143 lab=MIRROR}
-C {lab_pin.sym} 2060 400 0 0 {name=l144 lab=TC}
-C {lab_pin.sym} 2100 430 0 0 {name=l145 lab=TAIL}
-C {lab_pin.sym} 2100 400 0 0 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 400 0 0 {name=M37 l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="matched pair"}
-C {lab_pin.sym} 2260 370 0 0 {name=l147 lab=X}
-C {lab_pin.sym} 2220 400 0 0 {name=l148 lab=REF}
-C {lab_pin.sym} 2260 430 0 0 {name=l149 lab=TAIL}
-C {lab_pin.sym} 2260 400 0 0 {name=l150 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 400 0 0 {name=M38 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="tail units, set the sense delay"}
-C {lab_pin.sym} 2420 370 0 0 {name=l151 lab=TAIL}
-C {lab_pin.sym} 2380 400 0 0 {name=l152 lab=NB}
-C {lab_pin.sym} 2420 430 0 0 {name=l153 lab=VSS}
-C {lab_pin.sym} 2420 400 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2560 400 0 0 {name=M39 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="tail units, set the sense delay"}
-C {lab_pin.sym} 2580 370 0 0 {name=l155 lab=TAIL}
-C {lab_pin.sym} 2540 400 0 0 {name=l156 lab=NB}
-C {lab_pin.sym} 2580 430 0 0 {name=l157 lab=VSS}
-C {lab_pin.sym} 2580 400 0 0 {name=l158 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 400 0 0 {name=M40 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="tail units, set the sense delay"}
-C {lab_pin.sym} 2740 370 0 0 {name=l159 lab=TAIL}
-C {lab_pin.sym} 2700 400 0 0 {name=l160 lab=NB}
-C {lab_pin.sym} 2740 430 0 0 {name=l161 lab=VSS}
-C {lab_pin.sym} 2740 400 0 0 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 400 0 0 {name=M41 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="tail units, set the sense delay"}
-C {lab_pin.sym} 2900 370 0 0 {name=l163 lab=TAIL}
-C {lab_pin.sym} 2860 400 0 0 {name=l164 lab=NB}
-C {lab_pin.sym} 2900 430 0 0 {name=l165 lab=VSS}
-C {lab_pin.sym} 2900 400 0 0 {name=l166 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M42 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="mirror"}
-C {lab_pin.sym} 20 570 0 0 {name=l167 lab=VIN}
-C {lab_pin.sym} -20 600 0 0 {name=l168 lab=MIRROR}
-C {lab_pin.sym} 20 630 0 0 {name=l169 lab=MIRROR}
-C {lab_pin.sym} 20 600 0 0 {name=l170 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 160 600 0 0 {name=M43 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="mirror"}
-C {lab_pin.sym} 180 570 0 0 {name=l171 lab=VIN}
-C {lab_pin.sym} 140 600 0 0 {name=l172 lab=MIRROR}
-C {lab_pin.sym} 180 630 0 0 {name=l173 lab=X}
-C {lab_pin.sym} 180 600 0 0 {name=l174 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 600 0 0 {name=M44 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="holds X high, so the timer does not fire while TC and REF start equal"}
-C {lab_pin.sym} 340 570 0 0 {name=l175 lab=VIN}
-C {lab_pin.sym} 300 600 0 0 {name=l176 lab=P1}
-C {lab_pin.sym} 340 630 0 0 {name=l177 lab=X}
-C {lab_pin.sym} 340 600 0 0 {name=l178 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 600 0 0 {name=M45 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 820 370 0 0 {name=l109 lab=NB}
+C {lab_pin.sym} 780 400 0 0 {name=l110 lab=P1B}
+C {lab_pin.sym} 820 430 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 820 400 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=M28 l=2u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="twice the diode, 8 IB of ramp current"}
+C {lab_pin.sym} 980 370 0 0 {name=l113 lab=TC}
+C {lab_pin.sym} 940 400 0 0 {name=l114 lab=NB}
+C {lab_pin.sym} 980 430 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 980 400 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 400 0 0 {name=M29 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="minimum, trips near Vtn plus Vtp"}
+C {lab_pin.sym} 1140 370 0 0 {name=l117 lab=X}
+C {lab_pin.sym} 1100 400 0 0 {name=l118 lab=TC}
+C {lab_pin.sym} 1140 430 0 0 {name=l119 lab=TS}
+C {lab_pin.sym} 1140 400 0 0 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 400 0 0 {name=M30 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+comment="one Vtp under the trip, so the ramp height follows the corner like IB"}
+C {lab_pin.sym} 1300 370 0 0 {name=l121 lab=TS}
+C {lab_pin.sym} 1260 400 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 1300 430 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 1300 400 0 0 {name=l124 lab=TS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 400 0 0 {name=M31 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+comment="4 IB, starves the gate on the slow ramp"}
+C {lab_pin.sym} 1460 370 0 0 {name=l125 lab=VIN}
+C {lab_pin.sym} 1420 400 0 0 {name=l126 lab=PBIAS}
+C {lab_pin.sym} 1460 430 0 0 {name=l127 lab=X_P}
+C {lab_pin.sym} 1460 400 0 0 {name=l128 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=M32 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 500 570 0 0 {name=l179 lab=VIN}
-C {lab_pin.sym} 460 600 0 0 {name=l180 lab=X}
-C {lab_pin.sym} 500 630 0 0 {name=l181 lab=DONE}
-C {lab_pin.sym} 500 600 0 0 {name=l182 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 600 0 0 {name=M46 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="holds DONE low until X falls one Vtp"}
-C {lab_pin.sym} 660 570 0 0 {name=l183 lab=DONE}
-C {lab_pin.sym} 620 600 0 0 {name=l184 lab=NB}
-C {lab_pin.sym} 660 630 0 0 {name=l185 lab=VSS}
-C {lab_pin.sym} 660 600 0 0 {name=l186 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M47 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1620 370 0 0 {name=l129 lab=X_P}
+C {lab_pin.sym} 1580 400 0 0 {name=l130 lab=P1B}
+C {lab_pin.sym} 1620 430 0 0 {name=l131 lab=X}
+C {lab_pin.sym} 1620 400 0 0 {name=l132 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 400 0 0 {name=M33 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 820 570 0 0 {name=l187 lab=DONE}
-C {lab_pin.sym} 780 600 0 0 {name=l188 lab=P1B}
-C {lab_pin.sym} 820 630 0 0 {name=l189 lab=VSS}
-C {lab_pin.sym} 820 600 0 0 {name=l190 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=M48 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="long, still well above the 2 IB pull-up"}
-C {lab_pin.sym} 980 570 0 0 {name=l191 lab=DONEB}
-C {lab_pin.sym} 940 600 0 0 {name=l192 lab=DONE}
-C {lab_pin.sym} 980 630 0 0 {name=l193 lab=VSS}
-C {lab_pin.sym} 980 600 0 0 {name=l194 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 600 0 0 {name=M49 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1780 370 0 0 {name=l133 lab=X}
+C {lab_pin.sym} 1740 400 0 0 {name=l134 lab=P1B}
+C {lab_pin.sym} 1780 430 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 1780 400 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 400 0 0 {name=M34 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="long, stays off at the low level of X (one Vtp)"}
+C {lab_pin.sym} 1940 370 0 0 {name=l137 lab=DONEB}
+C {lab_pin.sym} 1900 400 0 0 {name=l138 lab=X}
+C {lab_pin.sym} 1940 430 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 1940 400 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 400 0 0 {name=M35 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="2 IB, holds DONEB against leakage"}
-C {lab_pin.sym} 1140 570 0 0 {name=l195 lab=VIN}
-C {lab_pin.sym} 1100 600 0 0 {name=l196 lab=PBIAS}
-C {lab_pin.sym} 1140 630 0 0 {name=l197 lab=DONEB_P}
-C {lab_pin.sym} 1140 600 0 0 {name=l198 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 600 0 0 {name=M50 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2100 370 0 0 {name=l141 lab=VIN}
+C {lab_pin.sym} 2060 400 0 0 {name=l142 lab=PBIAS}
+C {lab_pin.sym} 2100 430 0 0 {name=l143 lab=DONEB_P}
+C {lab_pin.sym} 2100 400 0 0 {name=l144 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 400 0 0 {name=M36 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 1300 570 0 0 {name=l199 lab=DONEB_P}
-C {lab_pin.sym} 1260 600 0 0 {name=l200 lab=P1B}
-C {lab_pin.sym} 1300 630 0 0 {name=l201 lab=DONEB}
-C {lab_pin.sym} 1300 600 0 0 {name=l202 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=M51 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2260 370 0 0 {name=l145 lab=DONEB_P}
+C {lab_pin.sym} 2220 400 0 0 {name=l146 lab=P1B}
+C {lab_pin.sym} 2260 430 0 0 {name=l147 lab=DONEB}
+C {lab_pin.sym} 2260 400 0 0 {name=l148 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 400 0 0 {name=M37 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 1460 570 0 0 {name=l203 lab=VIN}
-C {lab_pin.sym} 1420 600 0 0 {name=l204 lab=P1}
-C {lab_pin.sym} 1460 630 0 0 {name=l205 lab=DONEB}
-C {lab_pin.sym} 1460 600 0 0 {name=l206 lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=C2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X
+C {lab_pin.sym} 2420 370 0 0 {name=l149 lab=VIN}
+C {lab_pin.sym} 2380 400 0 0 {name=l150 lab=P1}
+C {lab_pin.sym} 2420 430 0 0 {name=l151 lab=DONEB}
+C {lab_pin.sym} 2420 400 0 0 {name=l152 lab=VIN}
+C {sg13g2_pr/cap_cmim.sym} 2560 400 0 0 {name=C3 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X
 comment="6 fF, keeps the edge of DONEB smooth"}
-C {lab_pin.sym} 1600 570 0 0 {name=l207 lab=DONEB}
-C {lab_pin.sym} 1600 630 0 0 {name=l208 lab=VSS}
-T {NON-OVERLAP, PHASE 2 GATES} -40 690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M52 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2560 370 0 0 {name=l153 lab=DONEB}
+C {lab_pin.sym} 2560 430 0 0 {name=l154 lab=VSS}
+T {NON-OVERLAP, PHASE 2 GATES} -40 490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M38 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="strong, high threshold"}
-C {lab_pin.sym} 20 770 0 0 {name=l209 lab=VIN}
-C {lab_pin.sym} -20 800 0 0 {name=l210 lab=G1B}
-C {lab_pin.sym} 20 830 0 0 {name=l211 lab=G1}
-C {lab_pin.sym} 20 800 0 0 {name=l212 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 800 0 0 {name=M53 l=1.0u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 20 570 0 0 {name=l155 lab=VIN}
+C {lab_pin.sym} -20 600 0 0 {name=l156 lab=G1B}
+C {lab_pin.sym} 20 630 0 0 {name=l157 lab=G1}
+C {lab_pin.sym} 20 600 0 0 {name=l158 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 600 0 0 {name=M39 l=1.0u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="weak, high threshold, so S1 is off before S4 closes"}
-C {lab_pin.sym} 180 770 0 0 {name=l213 lab=G1}
-C {lab_pin.sym} 140 800 0 0 {name=l214 lab=G1B}
-C {lab_pin.sym} 180 830 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 180 800 0 0 {name=l216 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 800 0 0 {name=M54 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 180 570 0 0 {name=l159 lab=G1}
+C {lab_pin.sym} 140 600 0 0 {name=l160 lab=G1B}
+C {lab_pin.sym} 180 630 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 180 600 0 0 {name=l162 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 600 0 0 {name=M40 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="long, sets the dead time"}
-C {lab_pin.sym} 340 770 0 0 {name=l217 lab=VIN}
-C {lab_pin.sym} 300 800 0 0 {name=l218 lab=G1}
-C {lab_pin.sym} 340 830 0 0 {name=l219 lab=Y4_P1}
-C {lab_pin.sym} 340 800 0 0 {name=l220 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=M55 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 340 570 0 0 {name=l163 lab=VIN}
+C {lab_pin.sym} 300 600 0 0 {name=l164 lab=G1}
+C {lab_pin.sym} 340 630 0 0 {name=l165 lab=Y4_P1}
+C {lab_pin.sym} 340 600 0 0 {name=l166 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 600 0 0 {name=M41 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="long, sets the dead time"}
-C {lab_pin.sym} 500 770 0 0 {name=l221 lab=Y4_P1}
-C {lab_pin.sym} 460 800 0 0 {name=l222 lab=G2}
-C {lab_pin.sym} 500 830 0 0 {name=l223 lab=Y4_P2}
-C {lab_pin.sym} 500 800 0 0 {name=l224 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 800 0 0 {name=M56 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 500 570 0 0 {name=l167 lab=Y4_P1}
+C {lab_pin.sym} 460 600 0 0 {name=l168 lab=G2}
+C {lab_pin.sym} 500 630 0 0 {name=l169 lab=Y4_P2}
+C {lab_pin.sym} 500 600 0 0 {name=l170 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 600 0 0 {name=M42 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="long, sets the dead time"}
-C {lab_pin.sym} 660 770 0 0 {name=l225 lab=Y4_P2}
-C {lab_pin.sym} 620 800 0 0 {name=l226 lab=P1}
-C {lab_pin.sym} 660 830 0 0 {name=l227 lab=Y4}
-C {lab_pin.sym} 660 800 0 0 {name=l228 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=M57 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 660 570 0 0 {name=l171 lab=Y4_P2}
+C {lab_pin.sym} 620 600 0 0 {name=l172 lab=P1}
+C {lab_pin.sym} 660 630 0 0 {name=l173 lab=Y4}
+C {lab_pin.sym} 660 600 0 0 {name=l174 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M43 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 820 770 0 0 {name=l229 lab=Y4}
-C {lab_pin.sym} 780 800 0 0 {name=l230 lab=P1}
-C {lab_pin.sym} 820 830 0 0 {name=l231 lab=VSS}
-C {lab_pin.sym} 820 800 0 0 {name=l232 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=M58 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 820 570 0 0 {name=l175 lab=Y4}
+C {lab_pin.sym} 780 600 0 0 {name=l176 lab=P1}
+C {lab_pin.sym} 820 630 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 820 600 0 0 {name=l178 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=M44 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 980 770 0 0 {name=l233 lab=Y4}
-C {lab_pin.sym} 940 800 0 0 {name=l234 lab=G2}
-C {lab_pin.sym} 980 830 0 0 {name=l235 lab=VSS}
-C {lab_pin.sym} 980 800 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 800 0 0 {name=M59 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 980 570 0 0 {name=l179 lab=Y4}
+C {lab_pin.sym} 940 600 0 0 {name=l180 lab=G2}
+C {lab_pin.sym} 980 630 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 980 600 0 0 {name=l182 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 600 0 0 {name=M45 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 1140 770 0 0 {name=l237 lab=Y4}
-C {lab_pin.sym} 1100 800 0 0 {name=l238 lab=G1}
-C {lab_pin.sym} 1140 830 0 0 {name=l239 lab=VSS}
-C {lab_pin.sym} 1140 800 0 0 {name=l240 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 800 0 0 {name=M60 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1140 570 0 0 {name=l183 lab=Y4}
+C {lab_pin.sym} 1100 600 0 0 {name=l184 lab=G1}
+C {lab_pin.sym} 1140 630 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 1140 600 0 0 {name=l186 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 600 0 0 {name=M46 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="turns S4 off fast"}
-C {lab_pin.sym} 1300 770 0 0 {name=l241 lab=VIN}
-C {lab_pin.sym} 1260 800 0 0 {name=l242 lab=Y4}
-C {lab_pin.sym} 1300 830 0 0 {name=l243 lab=Y4B}
-C {lab_pin.sym} 1300 800 0 0 {name=l244 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=M61 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1300 570 0 0 {name=l187 lab=VIN}
+C {lab_pin.sym} 1260 600 0 0 {name=l188 lab=Y4}
+C {lab_pin.sym} 1300 630 0 0 {name=l189 lab=Y4B}
+C {lab_pin.sym} 1300 600 0 0 {name=l190 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=M47 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="long, limits crowbar on the slow NOR edge"}
-C {lab_pin.sym} 1460 770 0 0 {name=l245 lab=Y4B}
-C {lab_pin.sym} 1420 800 0 0 {name=l246 lab=Y4}
-C {lab_pin.sym} 1460 830 0 0 {name=l247 lab=VSS}
-C {lab_pin.sym} 1460 800 0 0 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 800 0 0 {name=M62 l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1460 570 0 0 {name=l191 lab=Y4B}
+C {lab_pin.sym} 1420 600 0 0 {name=l192 lab=Y4}
+C {lab_pin.sym} 1460 630 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 1460 600 0 0 {name=l194 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=M48 l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="S4 gate 30 fF plus route in about 1 ns"}
-C {lab_pin.sym} 1620 770 0 0 {name=l249 lab=VIN}
-C {lab_pin.sym} 1580 800 0 0 {name=l250 lab=Y4B}
-C {lab_pin.sym} 1620 830 0 0 {name=l251 lab=G4}
-C {lab_pin.sym} 1620 800 0 0 {name=l252 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 800 0 0 {name=M63 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1620 570 0 0 {name=l195 lab=VIN}
+C {lab_pin.sym} 1580 600 0 0 {name=l196 lab=Y4B}
+C {lab_pin.sym} 1620 630 0 0 {name=l197 lab=G4}
+C {lab_pin.sym} 1620 600 0 0 {name=l198 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 600 0 0 {name=M49 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="small, S4 turn-off is sensed and limits crowbar"}
-C {lab_pin.sym} 1780 770 0 0 {name=l253 lab=G4}
-C {lab_pin.sym} 1740 800 0 0 {name=l254 lab=Y4B}
-C {lab_pin.sym} 1780 830 0 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 1780 800 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 800 0 0 {name=M64 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1780 570 0 0 {name=l199 lab=G4}
+C {lab_pin.sym} 1740 600 0 0 {name=l200 lab=Y4B}
+C {lab_pin.sym} 1780 630 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 1780 600 0 0 {name=l202 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 600 0 0 {name=M50 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 1940 770 0 0 {name=l257 lab=VIN}
-C {lab_pin.sym} 1900 800 0 0 {name=l258 lab=Y4}
-C {lab_pin.sym} 1940 830 0 0 {name=l259 lab=A3}
-C {lab_pin.sym} 1940 800 0 0 {name=l260 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 800 0 0 {name=M65 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1940 570 0 0 {name=l203 lab=VIN}
+C {lab_pin.sym} 1900 600 0 0 {name=l204 lab=Y4}
+C {lab_pin.sym} 1940 630 0 0 {name=l205 lab=A3}
+C {lab_pin.sym} 1940 600 0 0 {name=l206 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 600 0 0 {name=M51 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 2100 770 0 0 {name=l261 lab=VIN}
-C {lab_pin.sym} 2060 800 0 0 {name=l262 lab=G4}
-C {lab_pin.sym} 2100 830 0 0 {name=l263 lab=A3}
-C {lab_pin.sym} 2100 800 0 0 {name=l264 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 800 0 0 {name=M66 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2100 570 0 0 {name=l207 lab=VIN}
+C {lab_pin.sym} 2060 600 0 0 {name=l208 lab=G4}
+C {lab_pin.sym} 2100 630 0 0 {name=l209 lab=A3}
+C {lab_pin.sym} 2100 600 0 0 {name=l210 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 600 0 0 {name=M52 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="long, S4 ahead of S3 by about 1 ns"}
-C {lab_pin.sym} 2260 770 0 0 {name=l265 lab=A3}
-C {lab_pin.sym} 2220 800 0 0 {name=l266 lab=Y4}
-C {lab_pin.sym} 2260 830 0 0 {name=l267 lab=A3_N}
-C {lab_pin.sym} 2260 800 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=M67 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2260 570 0 0 {name=l211 lab=A3}
+C {lab_pin.sym} 2220 600 0 0 {name=l212 lab=Y4}
+C {lab_pin.sym} 2260 630 0 0 {name=l213 lab=A3_N}
+C {lab_pin.sym} 2260 600 0 0 {name=l214 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 600 0 0 {name=M53 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="long, S4 ahead of S3 by about 1 ns"}
-C {lab_pin.sym} 2420 770 0 0 {name=l269 lab=A3_N}
-C {lab_pin.sym} 2380 800 0 0 {name=l270 lab=G4}
-C {lab_pin.sym} 2420 830 0 0 {name=l271 lab=VSS}
-C {lab_pin.sym} 2420 800 0 0 {name=l272 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2560 800 0 0 {name=M68 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2420 570 0 0 {name=l215 lab=A3_N}
+C {lab_pin.sym} 2380 600 0 0 {name=l216 lab=G4}
+C {lab_pin.sym} 2420 630 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 2420 600 0 0 {name=l218 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 600 0 0 {name=M54 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="S3 gate 15 fF plus route"}
-C {lab_pin.sym} 2580 770 0 0 {name=l273 lab=VIN}
-C {lab_pin.sym} 2540 800 0 0 {name=l274 lab=A3}
-C {lab_pin.sym} 2580 830 0 0 {name=l275 lab=G3}
-C {lab_pin.sym} 2580 800 0 0 {name=l276 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 800 0 0 {name=M69 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2580 570 0 0 {name=l219 lab=VIN}
+C {lab_pin.sym} 2540 600 0 0 {name=l220 lab=A3}
+C {lab_pin.sym} 2580 630 0 0 {name=l221 lab=G3}
+C {lab_pin.sym} 2580 600 0 0 {name=l222 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 600 0 0 {name=M55 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="S3 gate 15 fF plus route"}
-C {lab_pin.sym} 2740 770 0 0 {name=l277 lab=G3}
-C {lab_pin.sym} 2700 800 0 0 {name=l278 lab=A3}
-C {lab_pin.sym} 2740 830 0 0 {name=l279 lab=VSS}
-C {lab_pin.sym} 2740 800 0 0 {name=l280 lab=VSS}
-T {NON-OVERLAP, PHASE 1 GATES} -40 890 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=M70 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2740 570 0 0 {name=l223 lab=G3}
+C {lab_pin.sym} 2700 600 0 0 {name=l224 lab=A3}
+C {lab_pin.sym} 2740 630 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 2740 600 0 0 {name=l226 lab=VSS}
+T {NON-OVERLAP, PHASE 1 GATES} -40 690 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M56 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="long, sets the dead time"}
-C {lab_pin.sym} 20 970 0 0 {name=l281 lab=VIN}
-C {lab_pin.sym} -20 1000 0 0 {name=l282 lab=G4}
-C {lab_pin.sym} 20 1030 0 0 {name=l283 lab=Y2_P1}
-C {lab_pin.sym} 20 1000 0 0 {name=l284 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 160 1000 0 0 {name=M71 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 20 770 0 0 {name=l227 lab=VIN}
+C {lab_pin.sym} -20 800 0 0 {name=l228 lab=G4}
+C {lab_pin.sym} 20 830 0 0 {name=l229 lab=Y2_P1}
+C {lab_pin.sym} 20 800 0 0 {name=l230 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 800 0 0 {name=M57 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="long, sets the dead time"}
-C {lab_pin.sym} 180 970 0 0 {name=l285 lab=Y2_P1}
-C {lab_pin.sym} 140 1000 0 0 {name=l286 lab=G3}
-C {lab_pin.sym} 180 1030 0 0 {name=l287 lab=Y2_P2}
-C {lab_pin.sym} 180 1000 0 0 {name=l288 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1000 0 0 {name=M72 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 180 770 0 0 {name=l231 lab=Y2_P1}
+C {lab_pin.sym} 140 800 0 0 {name=l232 lab=G3}
+C {lab_pin.sym} 180 830 0 0 {name=l233 lab=Y2_P2}
+C {lab_pin.sym} 180 800 0 0 {name=l234 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 800 0 0 {name=M58 l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="long, sets the dead time"}
-C {lab_pin.sym} 340 970 0 0 {name=l289 lab=Y2_P2}
-C {lab_pin.sym} 300 1000 0 0 {name=l290 lab=P1B}
-C {lab_pin.sym} 340 1030 0 0 {name=l291 lab=Y2}
-C {lab_pin.sym} 340 1000 0 0 {name=l292 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=M73 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 340 770 0 0 {name=l235 lab=Y2_P2}
+C {lab_pin.sym} 300 800 0 0 {name=l236 lab=P1B}
+C {lab_pin.sym} 340 830 0 0 {name=l237 lab=Y2}
+C {lab_pin.sym} 340 800 0 0 {name=l238 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=M59 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 500 970 0 0 {name=l293 lab=Y2}
-C {lab_pin.sym} 460 1000 0 0 {name=l294 lab=P1B}
-C {lab_pin.sym} 500 1030 0 0 {name=l295 lab=VSS}
-C {lab_pin.sym} 500 1000 0 0 {name=l296 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1000 0 0 {name=M74 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 500 770 0 0 {name=l239 lab=Y2}
+C {lab_pin.sym} 460 800 0 0 {name=l240 lab=P1B}
+C {lab_pin.sym} 500 830 0 0 {name=l241 lab=VSS}
+C {lab_pin.sym} 500 800 0 0 {name=l242 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 800 0 0 {name=M60 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 660 970 0 0 {name=l297 lab=Y2}
-C {lab_pin.sym} 620 1000 0 0 {name=l298 lab=G3}
-C {lab_pin.sym} 660 1030 0 0 {name=l299 lab=VSS}
-C {lab_pin.sym} 660 1000 0 0 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=M75 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 660 770 0 0 {name=l243 lab=Y2}
+C {lab_pin.sym} 620 800 0 0 {name=l244 lab=G3}
+C {lab_pin.sym} 660 830 0 0 {name=l245 lab=VSS}
+C {lab_pin.sym} 660 800 0 0 {name=l246 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=M61 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 820 970 0 0 {name=l301 lab=Y2}
-C {lab_pin.sym} 780 1000 0 0 {name=l302 lab=G4}
-C {lab_pin.sym} 820 1030 0 0 {name=l303 lab=VSS}
-C {lab_pin.sym} 820 1000 0 0 {name=l304 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1000 0 0 {name=M76 l=0.5u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 820 770 0 0 {name=l247 lab=Y2}
+C {lab_pin.sym} 780 800 0 0 {name=l248 lab=G4}
+C {lab_pin.sym} 820 830 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 820 800 0 0 {name=l250 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=M62 l=0.5u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="turns S2 off fast"}
-C {lab_pin.sym} 980 970 0 0 {name=l305 lab=VIN}
-C {lab_pin.sym} 940 1000 0 0 {name=l306 lab=Y2}
-C {lab_pin.sym} 980 1030 0 0 {name=l307 lab=Y2B}
-C {lab_pin.sym} 980 1000 0 0 {name=l308 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1000 0 0 {name=M77 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 980 770 0 0 {name=l251 lab=VIN}
+C {lab_pin.sym} 940 800 0 0 {name=l252 lab=Y2}
+C {lab_pin.sym} 980 830 0 0 {name=l253 lab=Y2B}
+C {lab_pin.sym} 980 800 0 0 {name=l254 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 800 0 0 {name=M63 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="long, limits crowbar on the slow NOR edge"}
-C {lab_pin.sym} 1140 970 0 0 {name=l309 lab=Y2B}
-C {lab_pin.sym} 1100 1000 0 0 {name=l310 lab=Y2}
-C {lab_pin.sym} 1140 1030 0 0 {name=l311 lab=VSS}
-C {lab_pin.sym} 1140 1000 0 0 {name=l312 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1000 0 0 {name=M78 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1140 770 0 0 {name=l255 lab=Y2B}
+C {lab_pin.sym} 1100 800 0 0 {name=l256 lab=Y2}
+C {lab_pin.sym} 1140 830 0 0 {name=l257 lab=VSS}
+C {lab_pin.sym} 1140 800 0 0 {name=l258 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 800 0 0 {name=M64 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="S2 gate 20 fF plus route in about 1 ns"}
-C {lab_pin.sym} 1300 970 0 0 {name=l313 lab=VIN}
-C {lab_pin.sym} 1260 1000 0 0 {name=l314 lab=Y2B}
-C {lab_pin.sym} 1300 1030 0 0 {name=l315 lab=G2}
-C {lab_pin.sym} 1300 1000 0 0 {name=l316 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=M79 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1300 770 0 0 {name=l259 lab=VIN}
+C {lab_pin.sym} 1260 800 0 0 {name=l260 lab=Y2B}
+C {lab_pin.sym} 1300 830 0 0 {name=l261 lab=G2}
+C {lab_pin.sym} 1300 800 0 0 {name=l262 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=M65 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="small, S2 turn-off is sensed and limits crowbar"}
-C {lab_pin.sym} 1460 970 0 0 {name=l317 lab=G2}
-C {lab_pin.sym} 1420 1000 0 0 {name=l318 lab=Y2B}
-C {lab_pin.sym} 1460 1030 0 0 {name=l319 lab=VSS}
-C {lab_pin.sym} 1460 1000 0 0 {name=l320 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1000 0 0 {name=M80 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1460 770 0 0 {name=l263 lab=G2}
+C {lab_pin.sym} 1420 800 0 0 {name=l264 lab=Y2B}
+C {lab_pin.sym} 1460 830 0 0 {name=l265 lab=VSS}
+C {lab_pin.sym} 1460 800 0 0 {name=l266 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 800 0 0 {name=M66 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 1620 970 0 0 {name=l321 lab=VIN}
-C {lab_pin.sym} 1580 1000 0 0 {name=l322 lab=Y2}
-C {lab_pin.sym} 1620 1030 0 0 {name=l323 lab=A1}
-C {lab_pin.sym} 1620 1000 0 0 {name=l324 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1000 0 0 {name=M81 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 1620 770 0 0 {name=l267 lab=VIN}
+C {lab_pin.sym} 1580 800 0 0 {name=l268 lab=Y2}
+C {lab_pin.sym} 1620 830 0 0 {name=l269 lab=A1}
+C {lab_pin.sym} 1620 800 0 0 {name=l270 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 800 0 0 {name=M67 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 1780 970 0 0 {name=l325 lab=VIN}
-C {lab_pin.sym} 1740 1000 0 0 {name=l326 lab=G2}
-C {lab_pin.sym} 1780 1030 0 0 {name=l327 lab=A1}
-C {lab_pin.sym} 1780 1000 0 0 {name=l328 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1000 0 0 {name=M82 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1780 770 0 0 {name=l271 lab=VIN}
+C {lab_pin.sym} 1740 800 0 0 {name=l272 lab=G2}
+C {lab_pin.sym} 1780 830 0 0 {name=l273 lab=A1}
+C {lab_pin.sym} 1780 800 0 0 {name=l274 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 800 0 0 {name=M68 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="long, S2 ahead of S1 by about 1 ns"}
-C {lab_pin.sym} 1940 970 0 0 {name=l329 lab=A1}
-C {lab_pin.sym} 1900 1000 0 0 {name=l330 lab=Y2}
-C {lab_pin.sym} 1940 1030 0 0 {name=l331 lab=A1_N}
-C {lab_pin.sym} 1940 1000 0 0 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1000 0 0 {name=M83 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 1940 770 0 0 {name=l275 lab=A1}
+C {lab_pin.sym} 1900 800 0 0 {name=l276 lab=Y2}
+C {lab_pin.sym} 1940 830 0 0 {name=l277 lab=A1_N}
+C {lab_pin.sym} 1940 800 0 0 {name=l278 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 800 0 0 {name=M69 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="long, S2 ahead of S1 by about 1 ns"}
-C {lab_pin.sym} 2100 970 0 0 {name=l333 lab=A1_N}
-C {lab_pin.sym} 2060 1000 0 0 {name=l334 lab=G2}
-C {lab_pin.sym} 2100 1030 0 0 {name=l335 lab=VSS}
-C {lab_pin.sym} 2100 1000 0 0 {name=l336 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1000 0 0 {name=M84 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2100 770 0 0 {name=l279 lab=A1_N}
+C {lab_pin.sym} 2060 800 0 0 {name=l280 lab=G2}
+C {lab_pin.sym} 2100 830 0 0 {name=l281 lab=VSS}
+C {lab_pin.sym} 2100 800 0 0 {name=l282 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 800 0 0 {name=M70 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="fan-out of about four"}
-C {lab_pin.sym} 2260 970 0 0 {name=l337 lab=VIN}
-C {lab_pin.sym} 2220 1000 0 0 {name=l338 lab=A1}
-C {lab_pin.sym} 2260 1030 0 0 {name=l339 lab=A1B}
-C {lab_pin.sym} 2260 1000 0 0 {name=l340 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1000 0 0 {name=M85 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2260 770 0 0 {name=l283 lab=VIN}
+C {lab_pin.sym} 2220 800 0 0 {name=l284 lab=A1}
+C {lab_pin.sym} 2260 830 0 0 {name=l285 lab=A1B}
+C {lab_pin.sym} 2260 800 0 0 {name=l286 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=M71 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="minimum"}
-C {lab_pin.sym} 2420 970 0 0 {name=l341 lab=A1B}
-C {lab_pin.sym} 2380 1000 0 0 {name=l342 lab=A1}
-C {lab_pin.sym} 2420 1030 0 0 {name=l343 lab=VSS}
-C {lab_pin.sym} 2420 1000 0 0 {name=l344 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2560 1000 0 0 {name=M86 l=0.5u w=1.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {lab_pin.sym} 2420 770 0 0 {name=l287 lab=A1B}
+C {lab_pin.sym} 2380 800 0 0 {name=l288 lab=A1}
+C {lab_pin.sym} 2420 830 0 0 {name=l289 lab=VSS}
+C {lab_pin.sym} 2420 800 0 0 {name=l290 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 800 0 0 {name=M72 l=0.5u w=1.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 comment="S1 gate 30 fF plus route in about 1 ns"}
-C {lab_pin.sym} 2580 970 0 0 {name=l345 lab=VIN}
-C {lab_pin.sym} 2540 1000 0 0 {name=l346 lab=A1B}
-C {lab_pin.sym} 2580 1030 0 0 {name=l347 lab=G1B}
-C {lab_pin.sym} 2580 1000 0 0 {name=l348 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 1000 0 0 {name=M87 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {lab_pin.sym} 2580 770 0 0 {name=l291 lab=VIN}
+C {lab_pin.sym} 2540 800 0 0 {name=l292 lab=A1B}
+C {lab_pin.sym} 2580 830 0 0 {name=l293 lab=G1B}
+C {lab_pin.sym} 2580 800 0 0 {name=l294 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 800 0 0 {name=M73 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 comment="S1 gate 30 fF plus route in about 1 ns"}
-C {lab_pin.sym} 2740 970 0 0 {name=l349 lab=G1B}
-C {lab_pin.sym} 2700 1000 0 0 {name=l350 lab=A1B}
-C {lab_pin.sym} 2740 1030 0 0 {name=l351 lab=VSS}
-C {lab_pin.sym} 2740 1000 0 0 {name=l352 lab=VSS}
-T {WIRE ESTIMATES} -40 1090 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X
+C {lab_pin.sym} 2740 770 0 0 {name=l295 lab=G1B}
+C {lab_pin.sym} 2700 800 0 0 {name=l296 lab=A1B}
+C {lab_pin.sym} 2740 830 0 0 {name=l297 lab=VSS}
+C {lab_pin.sym} 2740 800 0 0 {name=l298 lab=VSS}
+T {WIRE ESTIMATES} -40 890 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X
 comment="latch clock"}
-C {lab_pin.sym} 0 1170 0 0 {name=l353 lab=CLKB}
-C {lab_pin.sym} 0 1230 0 0 {name=l354 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 1200 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X
+C {lab_pin.sym} 0 970 0 0 {name=l299 lab=CLKB}
+C {lab_pin.sym} 0 1030 0 0 {name=l300 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 160 1000 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X
 comment="latch clock"}
-C {lab_pin.sym} 160 1170 0 0 {name=l355 lab=CLKI}
-C {lab_pin.sym} 160 1230 0 0 {name=l356 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1200 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X
+C {lab_pin.sym} 160 970 0 0 {name=l301 lab=CLKI}
+C {lab_pin.sym} 160 1030 0 0 {name=l302 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 1000 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X
 comment="timer and both sides"}
-C {lab_pin.sym} 320 1170 0 0 {name=l357 lab=P1}
-C {lab_pin.sym} 320 1230 0 0 {name=l358 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 1200 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X
+C {lab_pin.sym} 320 970 0 0 {name=l303 lab=P1}
+C {lab_pin.sym} 320 1030 0 0 {name=l304 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 1000 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X
 comment="timer and both sides"}
-C {lab_pin.sym} 480 1170 0 0 {name=l359 lab=P1B}
-C {lab_pin.sym} 480 1230 0 0 {name=l360 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 1200 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X
+C {lab_pin.sym} 480 970 0 0 {name=l305 lab=P1B}
+C {lab_pin.sym} 480 1030 0 0 {name=l306 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 1000 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X
 comment="short"}
-C {lab_pin.sym} 640 1170 0 0 {name=l361 lab=TC}
-C {lab_pin.sym} 640 1230 0 0 {name=l362 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X
+C {lab_pin.sym} 640 970 0 0 {name=l307 lab=TC}
+C {lab_pin.sym} 640 1030 0 0 {name=l308 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X
 comment="back to the latch"}
-C {lab_pin.sym} 800 1170 0 0 {name=l363 lab=DONEB}
-C {lab_pin.sym} 800 1230 0 0 {name=l364 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X
-comment="resistor to pair"}
-C {lab_pin.sym} 960 1170 0 0 {name=l365 lab=REF}
-C {lab_pin.sym} 960 1230 0 0 {name=l366 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 1200 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X
-comment="short"}
-C {lab_pin.sym} 1120 1170 0 0 {name=l367 lab=MIRROR}
-C {lab_pin.sym} 1120 1230 0 0 {name=l368 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 1200 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X
-comment="short"}
-C {lab_pin.sym} 1280 1170 0 0 {name=l369 lab=TAIL}
-C {lab_pin.sym} 1280 1230 0 0 {name=l370 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1440 1200 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X
+C {lab_pin.sym} 800 970 0 0 {name=l309 lab=DONEB}
+C {lab_pin.sym} 800 1030 0 0 {name=l310 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1000 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X
 comment="timer sense node"}
-C {lab_pin.sym} 1440 1170 0 0 {name=l371 lab=X}
-C {lab_pin.sym} 1440 1230 0 0 {name=l372 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X
-comment="timer output"}
-C {lab_pin.sym} 1600 1170 0 0 {name=l373 lab=DONE}
-C {lab_pin.sym} 1600 1230 0 0 {name=l374 lab=VSS}
+C {lab_pin.sym} 960 970 0 0 {name=l311 lab=X}
+C {lab_pin.sym} 960 1030 0 0 {name=l312 lab=VSS}
