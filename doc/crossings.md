@@ -19,4 +19,6 @@ ground, which follows the MOS thresholds. The named corners pair slow MOS with w
 where the low current and the short ramp cancel. The crossings pair them the other way, so the two
 add: with slow MOS and best-case passives phase 1 ends at 73 ns, and with fast MOS and worst-case
 passives it lasts 185 ns, against 80 to 150 ns. The miss is listed in `signoff/pending`. A trip level
-that tracks rhigh as well is the repair.
+that tracks rhigh is not enough, because rhigh by itself spans 1.96 over the corners against the
+window's 1.875. A timer that held the crossings with a MOS resistor, and failed on mismatch, is
+described in `doc/failures/phase_gen.md`.
