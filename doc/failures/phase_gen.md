@@ -33,18 +33,20 @@
 
 - The ramp current is a copy of IB, which behaves as a PTAT voltage over rhigh. Over the corners rhigh alone spans 0.68 to 1.33 times its typical value, a ratio of 1.96, while the 80 to 150 ns window allows 1.875. A ramp fed from PBIAS therefore needs a second element that cancels rhigh.
 - A hand fit of C times the ramp height over IB, with the height any mix of VIN, a PTAT voltage and the MOS thresholds and with a MOS gate for C, gives at best a ratio of 1.83 over the three corners and four crossings. A trip level across an rhigh is that best case, with no margin left.
-- We made two attempts, run with the phases bench at the three corners and at the four crossings. Phase 1 in ns, charge at tt:
+- We made three attempts, run with the phases bench at the three corners and at the four crossings. Phase 1 in ns, charge at tt:
 
 | Timer | tt | slow | fast | ss, 2.7 V, 0 C | ff, 2.7 V, 70 C | ss, best-case passives | ff, worst-case passives | q_burst_pc | iq_na |
 |---|---|---|---|---|---|---|---|---|---|
 | MIM ramp, as drawn | 122.1 | 139.3 | 87.0 | 100.0 | 101.5 | 73.0 | 185.3 | 0.808 | 86.4 |
 | 1: MOS gate for TC | 133.1 | 139.0 | 105.2 | 105.9 | 113.0 | 83.3 | 194.1 | 0.814 | 86.4 |
 | 2: trip across a MOS resistor | 105.5 | 134.6 | 93.5 | 121.1 | 120.3 | 101.9 | 108.8 | 0.844 | 86.6 |
+| 3: one current through a MOS resistor | 235.8 | 240.9 | 241.6 | 241.0 | 239.6 | 241.2 | 222.4 | n/a | 86.5 |
 
 - Attempt 1 replaced the 13 fF MIM by the gate of a 1.8 by 1.8 um hv NMOS. It failed: the gate only removes the MIM's 10%, and the current still follows rhigh, so the crossing with fast MOS and worst-case passives stays at 194 ns.
 - Attempt 2 ramped TC, the gate of a 2.45 by 2.45 um hv NMOS, down from VIN with one sink unit and ended phase 1 when it crossed REF, held below VIN by two units through a 0.3 by 40 um PMOS in triode (gate at VSS, about 1.5 Mohm). A differential pair compared TC with REF. The ramp then lasts twice the resistor times TC, both MOS, and IB drops out except in the start of the sinks and the sense delay (30 to 60 ns together). It held the corners and the crossings, the dead times (6.9 to 9.4 ns) and the idle charge, and added 0.036 pC (4%) per burst at tt and 0.075 pC (8%) at fast.
 - Attempt 2 failed on mismatch. With the hv mismatch models at tt (12 samples, seeds 101 to 112, hand decks), phase 1 ranged from 50 to 242 ns, with 3 of 12 samples inside the window and two that never tripped before the clock fell. The timer as drawn gives 86 to 185 ns on the same seeds, with 8 of 12 inside. The sink units were 0.3 by 0.5 um in weak inversion (a threshold sigma of 18 mV, about 40% on the ramp-to-reference ratio). We had kept them that small so that NB settles in 10 to 20 ns, because a slow NB start follows IB. We backed the attempt out (commit 8ad8ad0 holds it).
-- A working version needs ratio units in strong inversion with a few um² each (about 0.3 by 15 um for 3% at 4 IB) and a larger pair, and a start for NB that does not follow IB, because such units put 80 fF or more on NB.
+- Attempt 3 removed the current ratio. One PBIAS copy of about 20 IB flowed through a 0.3 by 100 um NMOS in triode (gate at VIN) into RAMP, and a PMOS pair compared RAMP with half of the top node, taken by two equal MIM capacitors. The crossing came 140 to 160 ns after the start, and the pair, at 0.2 to 0.6 V and a difference that grew by about 1.5 mV/ns, took 80 ns or more to respond. The falling clock ended phase 1 at six of the seven conditions. The burst charge cannot be compared, because phase 1 runs past the end of the bench's charge window.
+- A working version needs either the ratio units of attempt 2 in strong inversion with a few um² each (about 0.3 by 15 um for 3% at 4 IB) and a start for NB that does not follow IB, because such units put 80 fF or more on NB, or attempt 3 with a shorter resistor and a comparator that resolves a few mV within 10 to 20 ns.
 
 ## Slow start of the timer sinks
 
