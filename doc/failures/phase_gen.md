@@ -43,7 +43,7 @@
 | 3: one current through a MOS resistor | 235.8 | 240.9 | 241.6 | 241.0 | 239.6 | 241.2 | 222.4 | n/a | 86.5 |
 
 - Attempt 1 replaced the 13 fF MIM by the gate of a 1.8 by 1.8 um hv NMOS. It failed: the gate only removes the MIM's 10%, and the current still follows rhigh, so the crossing with fast MOS and worst-case passives stays at 194 ns.
-- Attempt 2 ramped TC, the gate of a 2.45 by 2.45 um hv NMOS, down from VIN with one sink unit and ended phase 1 when it crossed REF, held below VIN by two units through a 0.3 by 40 um PMOS in triode (gate at VSS, about 1.5 Mohm). A differential pair compared TC with REF. The ramp then lasts twice the resistor times TC, both MOS, and IB drops out except in the start of the sinks and the sense delay (30 to 60 ns together). It held the corners and the crossings, the dead times (6.9 to 9.4 ns) and the idle charge, and added 0.036 pC (4%) per burst at tt and 0.075 pC (8%) at fast.
+- Attempt 2 ramped TC, the gate of a 2.45 by 2.45 um hv NMOS, down from VIN with one sink unit and ended phase 1 when it crossed REF, held below VIN by two units through a 0.3 by 40 um PMOS in triode (gate at VSS, about 1.5 Mohm). A differential pair compared TC with REF. The ramp then lasts twice the resistor times TC, both MOS, and IB drops out except in the start of the sinks and the sense delay (30 to 60 ns together). It held the corners and the crossings, the dead times (6.9 to 9.4 ns) and the idle charge, and added 0.036 pC (4%) per burst at tt and 0.075 pC (8%) at fast. In the converter bench at tt it ran without numerical trouble, at 58.1% efficiency (10 uA, 3.0 V) against 58.3% for the timer as drawn.
 - Attempt 2 failed on mismatch. With the hv mismatch models at tt (12 samples, seeds 101 to 112, hand decks), phase 1 ranged from 50 to 242 ns, with 3 of 12 samples inside the window and two that never tripped before the clock fell. The timer as drawn gives 86 to 185 ns on the same seeds, with 8 of 12 inside. The sink units were 0.3 by 0.5 um in weak inversion (a threshold sigma of 18 mV, about 40% on the ramp-to-reference ratio). We had kept them that small so that NB settles in 10 to 20 ns, because a slow NB start follows IB. We backed the attempt out (commit 8ad8ad0 holds it).
 - Attempt 3 removed the current ratio. One PBIAS copy of about 20 IB flowed through a 0.3 by 100 um NMOS in triode (gate at VIN) into RAMP, and a PMOS pair compared RAMP with half of the top node, taken by two equal MIM capacitors. The crossing came 140 to 160 ns after the start, and the pair, at 0.2 to 0.6 V and a difference that grew by about 1.5 mV/ns, took 80 ns or more to respond. The falling clock ended phase 1 at six of the seven conditions. The burst charge cannot be compared, because phase 1 runs past the end of the bench's charge window.
 - A working version needs either the ratio units of attempt 2 in strong inversion with a few um² each (about 0.3 by 15 um for 3% at 4 IB) and a start for NB that does not follow IB, because such units put 80 fF or more on NB, or attempt 3 with a shorter resistor and a comparator that resolves a few mV within 10 to 20 ns.
