@@ -33,13 +33,13 @@ proc to_track {net x y row} {
 # kick SNK by 100 mV and starve the sinks for a microsecond. A stage's input and output are kept
 # apart as well, since the coupling between them works against every edge.
 set quiet {X CLH CLM SNK SNKH}
-set noisy {Y YC Z W1 W2 COMP}
+set noisy {Y Z W1 W2 COMP}
 set apart {{Y Z} {Z W1} {W1 W2} {W2 COMP}}
 # X and Y keep three levels clear on each side. A track two levels off still added 0.6 fF, and each
 # fF costs about 16 ns (X) or 10 ns (Y) of release at the slow corner.
 set alone {X Y}
 set alone_levels 3
-set order {X Y D D1 X1 NCAS TAIL VREF FB PBIAS CLH CLM SNK SNKH YC Z W1 W2 COMP VIN}
+set order {X Y D D1 X1 NCAS TAIL VREF FB PBIAS CLH CLM SNK SNKH Z W1 W2 COMP VIN}
 
 proc assign_tracks {} {
     global reach order quiet noisy apart alone alone_levels track track_pitch track_y0 levels
@@ -224,23 +224,26 @@ proc rows {} {
     mos bottom n 2 4 {RAIL D X1}
     mos bottom n 2 4 {RAIL D D1}
 
-    # The X cascode is one device of two fingers with X in the middle, between the halves of the
-    # D cascode. The second-stage input and the clamps follow it at once, and the clamps share
-    # their X diffusion, which keeps every terminal of X within 12 um under the input pair.
+    # The X cascode is one device of two fingers with X in the middle, after both halves of the
+    # D cascode. The clamps follow it at once and share their X diffusion, and the second-stage
+    # input comes last, so that its cascode can sit beside it.
     mos bottom n 1 2 {D1 NCAS D}
+    mos bottom n 1 2 {D NCAS D1}
     set x_left [mos bottom n 1 2 {X1 NCAS X} 2 -1.19]
-    mos bottom n 0.9 1 {RAIL X YC}
     set clamp_x [mos bottom n 0.15 5 {RAIL X X}]
     set cursor(bottom) [expr {$cursor(bottom) - $gap - 0.3}]
     mos bottom n 0.15 5 {X CLH VIN}
     set x_right [expr {$clamp_x + 2.72}]
-    mos bottom n 1 2 {D NCAS D1}
 
     # Y and the stages after it
+    # YC joins the second-stage input to its cascode on a Metal1 jumper. On a track it carried
+    # 8.8 fF, and Y drags it from 0.6 V to VSS and back on every call, which cost about 100 ns
+    # of the trip at 2.7 V.
+    mos bottom n 1.35 1 {RAIL X ~YC}
+    mos bottom n 0.5 0.6 {~YC SNKH Y}
     mos bottom n 0.15 6 {RAIL VREF Y}
-    mos bottom n 0.5 0.6 {YC SNKH Y}
     island_open
-    mos bottom p 2 2.2 {Y PBIAS VRAIL}
+    mos bottom p 3 2.2 {Y PBIAS VRAIL}
     island_tap
     mos bottom p 0.5 0.5 {VRAIL Y Z} 1 -0.12
     island_close

@@ -55,9 +55,9 @@ g.append(('CLAMP OF X',[
  n('M12','X','X','VSS','0.15u','5u',1,'high clamp, IB/8 at balance, small gate to keep X light'),
 ]))
 g.append(('SECOND STAGE',[
- n('M13','YC','X','VSS','0.9u','1u',1,'puts the trip a few mV below VREF, well inside the clamp range'),
+ n('M13','YC','X','VSS','1.35u','1u',1,'6 IB at the balance of X, at the density of the mirror'),
  n('M14','Y','SNKH','YC','0.5u','0.6u',1,'cascode, keeps the swing of Y off X'),
- p('M15','VIN','PBIAS','Y','2u','2.2u',1,'about 4 IB load'),
+ p('M15','VIN','PBIAS','Y','3u','2.2u',1,'about 6 IB load, so Y climbs faster on the trip edge'),
  n('M16','Y','VREF','VSS','0.15u','6u',1,'below 1 nA, pulls Y low while the bias is off'),
 ]))
 g.append(('DECISION',[

@@ -86,8 +86,8 @@ C {lab_pin.sym} 780 250 0 0 {name=l46 lab=X}
 C {lab_pin.sym} 820 280 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 250 0 0 {name=l48 lab=VSS}
 T {SECOND STAGE} -20 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M13 l=1u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="puts the trip a few mV below VREF, well inside the clamp range"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M13 l=1u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="6 IB at the balance of X, at the density of the mirror"}
 C {lab_pin.sym} 20 470 0 0 {name=l49 lab=YC}
 C {lab_pin.sym} -20 500 0 0 {name=l50 lab=X}
 C {lab_pin.sym} 20 530 0 0 {name=l51 lab=VSS}
@@ -98,8 +98,8 @@ C {lab_pin.sym} 220 470 0 0 {name=l53 lab=Y}
 C {lab_pin.sym} 180 500 0 0 {name=l54 lab=SNKH}
 C {lab_pin.sym} 220 530 0 0 {name=l55 lab=YC}
 C {lab_pin.sym} 220 500 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=M15 l=2.2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="about 4 IB load"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=M15 l=2.2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+comment="about 6 IB load, so Y climbs faster on the trip edge"}
 C {lab_pin.sym} 420 470 0 0 {name=l57 lab=VIN}
 C {lab_pin.sym} 380 500 0 0 {name=l58 lab=PBIAS}
 C {lab_pin.sym} 420 530 0 0 {name=l59 lab=Y}
