@@ -241,9 +241,9 @@ proc rows {} {
     # of the trip at 2.7 V.
     mos bottom n 1.35 1 {RAIL X ~YC}
     mos bottom n 0.5 0.6 {~YC SNKH Y}
-    mos bottom n 0.15 6 {RAIL VREF Y}
+    mos bottom n 0.15 2 {RAIL VREF Y}
     island_open
-    mos bottom p 3 2.2 {Y PBIAS VRAIL}
+    mos bottom p 1.5 2.2 {VRAIL PBIAS Y} 2 -1.29
     island_tap
     mos bottom p 0.5 0.5 {VRAIL Y Z} 1 -0.12
     island_close

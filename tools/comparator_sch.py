@@ -57,8 +57,8 @@ g.append(('CLAMP OF X',[
 g.append(('SECOND STAGE',[
  n('M13','YC','X','VSS','1.35u','1u',1,'6 IB at the balance of X, at the density of the mirror'),
  n('M14','Y','SNKH','YC','0.5u','0.6u',1,'cascode, keeps the swing of Y off X'),
- p('M15','VIN','PBIAS','Y','3u','2.2u',1,'about 6 IB load, so Y climbs faster on the trip edge'),
- n('M16','Y','VREF','VSS','0.15u','6u',1,'below 1 nA, pulls Y low while the bias is off'),
+ p('M15','VIN','PBIAS','Y','3u','2.2u',2,'about 6 IB load, two fingers around one Y drain'),
+ n('M16','Y','VREF','VSS','0.15u','2u',1,'pulls Y low while the bias is off, short to keep the Y track short'),
 ]))
 g.append(('DECISION',[
  p('M17','VIN','Y','Z','0.5u','0.5u',1,'turns on about 0.7 V below VIN, so release needs little swing of Y'),

@@ -98,14 +98,14 @@ C {lab_pin.sym} 220 470 0 0 {name=l53 lab=Y}
 C {lab_pin.sym} 180 500 0 0 {name=l54 lab=SNKH}
 C {lab_pin.sym} 220 530 0 0 {name=l55 lab=YC}
 C {lab_pin.sym} 220 500 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=M15 l=2.2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-comment="about 6 IB load, so Y climbs faster on the trip edge"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=M15 l=2.2u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+comment="about 6 IB load, two fingers around one Y drain"}
 C {lab_pin.sym} 420 470 0 0 {name=l57 lab=VIN}
 C {lab_pin.sym} 380 500 0 0 {name=l58 lab=PBIAS}
 C {lab_pin.sym} 420 530 0 0 {name=l59 lab=Y}
 C {lab_pin.sym} 420 500 0 0 {name=l60 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M16 l=6u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="below 1 nA, pulls Y low while the bias is off"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M16 l=2u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="pulls Y low while the bias is off, short to keep the Y track short"}
 C {lab_pin.sym} 620 470 0 0 {name=l61 lab=Y}
 C {lab_pin.sym} 580 500 0 0 {name=l62 lab=VREF}
 C {lab_pin.sym} 620 530 0 0 {name=l63 lab=VSS}
