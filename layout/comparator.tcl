@@ -34,7 +34,7 @@ proc to_track {net x y row} {
 # apart as well, since the coupling between them works against every edge.
 set quiet {X CLH CLM SNK SNKH}
 set noisy {Y Z W1 W2 COMP}
-set apart {{Y Z} {Z W1} {W1 W2} {W2 COMP}}
+set apart {{Y Z} {Z W1} {W1 W2} {W2 COMP} {D X1} {D D1}}
 # X and Y keep three levels clear on each side. A track two levels off still added 0.6 fF, and each
 # fF costs about 16 ns (X) or 10 ns (Y) of release at the slow corner.
 set alone {X Y}
@@ -219,10 +219,10 @@ proc rows {} {
     # Clamp references, then the mirror as ABBA, each device drawn as two of half width
     mos bottom n 0.5 4 {RAIL ^CLM CLM}
     mos bottom n 0.5 4 {CLM ^CLH CLH}
-    mos bottom n 2 4 {RAIL D D1}
-    mos bottom n 2 4 {RAIL D X1}
-    mos bottom n 2 4 {RAIL D X1}
-    mos bottom n 2 4 {RAIL D D1}
+    mos bottom n 1 2 {RAIL D D1}
+    mos bottom n 1 2 {RAIL D X1}
+    mos bottom n 1 2 {RAIL D X1}
+    mos bottom n 1 2 {RAIL D D1}
 
     # The X cascode is one device of two fingers with X in the middle, after both halves of the
     # D cascode. The clamps follow it at once and share their X diffusion, and the second-stage
@@ -239,7 +239,7 @@ proc rows {} {
     # YC joins the second-stage input to its cascode on a Metal1 jumper. On a track it carried
     # 8.8 fF, and Y drags it from 0.6 V to VSS and back on every call, which cost about 100 ns
     # of the trip at 2.7 V.
-    mos bottom n 1.35 1 {RAIL X ~YC}
+    mos bottom n 0.95 0.7 {RAIL X ~YC}
     mos bottom n 0.5 0.6 {~YC SNKH Y}
     mos bottom n 0.15 2 {RAIL VREF Y}
     island_open

@@ -42,14 +42,14 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=X}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=NCAS}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=X1}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="mirror at 4 IB, long for matching"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="mirror at 4 IB, a quarter of the gate area to keep the D pole fast"}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=D1}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="mirror at 4 IB, long for matching"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="mirror at 4 IB, a quarter of the gate area to keep the D pole fast"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=X1}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=D}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=VSS}
@@ -86,8 +86,8 @@ C {lab_pin.sym} 780 250 0 0 {name=l46 lab=X}
 C {lab_pin.sym} 820 280 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 250 0 0 {name=l48 lab=VSS}
 T {SECOND STAGE} -20 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M13 l=1u w=1.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="6 IB at the balance of X, at the density of the mirror"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=M13 l=0.7u w=0.95u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+comment="about 6 IB at the balance of X, short to keep X light"}
 C {lab_pin.sym} 20 470 0 0 {name=l49 lab=YC}
 C {lab_pin.sym} -20 500 0 0 {name=l50 lab=X}
 C {lab_pin.sym} 20 530 0 0 {name=l51 lab=VSS}
