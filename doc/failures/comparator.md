@@ -78,3 +78,55 @@
 
 - Cause: the comparator's schematic still holds the cap_cpara wire estimates XC1 to XC4, which LVS refuses as elements that can't be drawn.
 - Fix: not in the layout. The estimates must leave the schematic now that the block is drawn, since extraction brings the real loads. A match run against a copy of the netlist without them passed, with 2,716 um2.
+
+## Third burst in a call at 2.7 V
+
+We ran the converter at tt, 2.7 V, 10 uA for 150 us with the comparator extracted and logged every call: the trip against the previous rising clock edge, FB - VREF at the trip and at each landing (220 ns after the edge), and the release. A call takes a little less than four clock periods, so each trip comes about 20 ns earlier against the edge than the one before, and the calls form a cycle of 64.5 us. One cycle (calls 44 to 67) is listed below, and the cycle before it is the same within 0.05 mV.
+
+| Calls | Trip after the edge | FB - VREF at the trip | FB - VREF after landings 1, 2 and 3 | Release after landing 2 | Bursts |
+|---|---|---|---|---|---|
+| 44 | 484 ns | -1.8 mV | +1.8, +4.2 mV | (289 ns after landing 1, past the edge) | 2 |
+| 45 to 51 | 154 to 8 ns | -2.9 mV | -0.8 to -1.6, +1.6 to +1.0, +4.0 to +3.4 mV | 276 to 463 ns | 3 |
+| 52 to 67 | 492 to 108 ns | -2.9 to -2.2 mV | +0.8 to -0.4, +3.3 to +2.0 mV | 2 to 183 ns | 2 |
+| 23 to 43 (cycle before) | 493 to 2 ns | -2.9 to -1.9 mV | +0.8 to -0.6, +3.2 to +1.9 mV | 1 to 215 ns | 2 |
+
+- The third burst follows the call's phase against the clock. When a trip falls just before an edge (call 44), the first burst lands at once, the comparator cannot release at +1.8 mV before the next edge, and the second burst leaves FB 4.2 mV high. The next call then trips early in a clock period, waits longest for its first burst, and its second landing leaves only 1.0 to 1.6 mV. The comparator needs 276 ns or more to release from there, the request latch holds COMP at the next edge, and a third burst follows. Every call that had 1.85 mV or more after landing 2 released within 215 ns.
+- What the comparator adds is a dynamic hysteresis. On the droop of 10 mV/us at VOUT, COMP rose 557 ns after FB crossed VREF, with FB 2.9 mV low. In a bench with the same droop, about 250 ns of this is Y climbing 1.9 V from VSS to the decision level of M17, and another part is YC (8.8 fF of wire) being recharged through the cascode. On release, X has to travel about 80 mV from its low clamp before M13 can pull Y down.
+- As a single figure we took the sum of the FB deficit at the trip and the overdrive that releases within 280 ns of a step from 10 mV below VREF, on the release bench with the converter's droop added. It is 4.7 mV at tt and 7.0 mV at slow, and two bursts after the longest wait leave about 3.8 mV at tt. The attempts below aim at this sum.
+
+The figures of each attempt are below. Bursts are the most in one call at 10 uA (tt, slow, fast), with the average at 2.7 V in brackets. Release, current (COMP low) and trip charge come from the comparator's sign-off on its extracted netlist. The sum is the figure defined above, from the release bench with the droop added.
+
+| | Before | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| Bursts at 2.7 V, schematic | not run | 2, 2, 2 | 2, 2, 2 | 2, 2, 2 |
+| Bursts at 3.3 V, schematic | not run | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| Bursts at 2.7 V, extracted | 3 (2.39), 3, 3 | 3 (1.95), 3 (2.38), 3 (2.27) | 2 (1.87), 3 (2.29), 2 (1.85) | 2 (1.72), 2 (2.00), 2 (1.43) |
+| Bursts at 3.3 V, extracted | not run | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| Release, tt, slow, fast | 172, 232, 135 ns | 179, 243, 143 ns | 178, 242, 116 ns | 160, 221, 105 ns |
+| Current at tt, 3.0 V | 330 nA | 370 nA | 378 nA | 378 nA |
+| Trip charge, tt, slow, fast | 0.29 to 0.47 pC | 0.31, 0.27, 0.51 pC | 0.30, 0.26, 0.52 pC | 0.28, 0.25, 0.48 pC |
+| Efficiency extracted, fast, 3.0 V | 53.4% | not run | 52.6% | 52.9% |
+| Sum at tt and slow | 4.7, 7.0 mV | 4.2, 6.3 mV | 4.0, 6.1 mV | 2.6, 5.0 mV |
+
+### Attempt 1: second stage at 6 IB, YC on a jumper
+
+- Change: M13 from 0.9 to 1.35 um and M15 from 2 to 3 um wide, so the second stage runs at about 6 IB instead of 4 IB, which speeds the climb of Y. In the layout M13 now sits beside its cascode M14, and YC joins them on a Metal1 jumper (0.4 fF of wire instead of 8.8 fF). The clamps now come before M13, so the X track grew from 4.28 to 4.46 fF.
+- On the schematic every call took at most 2 bursts, but the extracted comparator still gave 3 at 2.7 V at every corner (table below), although fewer calls took 3 at tt (1 in 27). The larger gate of M13 on X slowed the release at slow from 232 to 243 ns.
+
+### Attempt 2: a lighter Y
+
+- Change: M15 in two fingers around one Y drain, and M16 from 6 to 2 um long, which shortens the Y track.
+- Extracted, tt and fast now take at most 2 bursts at 2.7 V, but slow still takes 3 (2.29 bursts a call on average).
+
+### Attempt 3: a faster first stage
+
+- Attempts 1 and 2 had made the release at slow slower, not faster (314 ns against 296 ns at 2.9 mV of overdrive). Every change of FB reaches X through D, which carried 18.5 fF of wire (5.1 fF of it to X1) and the gates of the mirror. In the bench, D with 2 fF of wire, or the mirror at a quarter of its gate area, brought that release to 278 and 276 ns.
+- Change: M6 and M7 from 4u/4u to 2u/2u, D kept off the tracks next to D1 and X1 (11.8 fF of wire), and M13 from 1.35u/1u to 0.95u/0.7u, which halves its gate area on X at the same current. M13 at 0.5 um long shifted the trip so far at fast that the release bench never saw COMP rise again, so the length stayed at 0.7 um.
+- The mirror and D change alone left one call in the 44 us window at slow with 3 bursts (2.06 a call on average). With M13 shortened as well every call at 2.7 V took at most 2 bursts at every corner.
+- The random offset of the mirror grows by about a factor of two with a quarter of the area. It adds to the spread that the trim has to take up (5 mV a code), and no mismatch run was made for it.
+- The extracted converter ran to its end at every corner at 2.7, 3.0 and 3.3 V. At 3.0 V it gave 57.7% at tt and 60.2% at slow, and 52.9% at fast against the 52% limit (53.4% before), since the second stage draws 2 IB more. The mean output moved up by 1 to 3 mV, which the trim takes up.
+- Still open: the decision stage has neither hysteresis nor regeneration, so the noise finding of the model notes stands, and the trip charge is still 0.25 to 0.48 pC against 0.1 pC.
+
+### A floor for Y, dropped
+
+A PMOS from Y to the cascode with its gate on VREF held Y about 0.9 V below the decision level between calls, so the trip edge climbed less. The trip came 0.5 mV earlier at tt, but Y between calls now kept M18 on, and M18 and M19 drew their 4 IB all the time (521 nA at tt against 378 nA). With M18 gated from the node below the new PMOS instead, the current was back, but the slower release ate the gain. The drawn version also failed DRC (TGO.e, TGO.f and M2.b next to the new PMOS), so we removed it before attempt 3.
