@@ -44,8 +44,8 @@ g.append(('FIRST STAGE',[
  p('M3','TAIL','FB','D','4u','2u',1,'input pair, 2 um long for matching',b='TAIL'),
  n('M4','D','NCAS','D1','2u','2u',1,'4 IB at the density of the NCAS master'),
  n('M5','X','NCAS','X1','2u','2u',1,'4 IB at the density of the NCAS master'),
- n('M6','D1','D','VSS','2u','2u',1,'mirror at 4 IB, a quarter of the gate area to keep the D pole fast'),
- n('M7','X1','D','VSS','2u','2u',1,'mirror at 4 IB, a quarter of the gate area to keep the D pole fast'),
+ n('M6','D1','D','VSS','2u','2u',1,'mirror at 4 IB, small gate to keep the D pole fast'),
+ n('M7','X1','D','VSS','2u','2u',1,'mirror at 4 IB, small gate to keep the D pole fast'),
 ]))
 g.append(('CLAMP OF X',[
  p('M8','VIN','PBIAS','CLH','1u','8u',1,'IB/2 for the clamp reference, which nothing else loads'),
@@ -58,7 +58,7 @@ g.append(('SECOND STAGE',[
  n('M13','YC','X','VSS','0.95u','0.7u',1,'about 6 IB at the balance of X, short to keep X light'),
  n('M14','Y','SNKH','YC','0.5u','0.6u',1,'cascode, keeps the swing of Y off X'),
  p('M15','VIN','PBIAS','Y','3u','2.2u',2,'about 6 IB load, two fingers around one Y drain'),
- n('M16','Y','VREF','VSS','0.15u','2u',1,'pulls Y low while the bias is off, short to keep the Y track short'),
+ n('M16','Y','VREF','VSS','0.15u','2u',1,'pulls Y low while the bias is off, 2 um long to keep the Y track short'),
 ]))
 g.append(('DECISION',[
  p('M17','VIN','Y','Z','0.5u','0.5u',1,'turns on about 0.7 V below VIN, so release needs little swing of Y'),

@@ -43,13 +43,13 @@ C {lab_pin.sym} 780 0 0 0 {name=l18 lab=NCAS}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=X1}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="mirror at 4 IB, a quarter of the gate area to keep the D pole fast"}
+comment="mirror at 4 IB, small gate to keep the D pole fast"}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=D1}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="mirror at 4 IB, a quarter of the gate area to keep the D pole fast"}
+comment="mirror at 4 IB, small gate to keep the D pole fast"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=X1}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=D}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=VSS}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 380 500 0 0 {name=l58 lab=PBIAS}
 C {lab_pin.sym} 420 530 0 0 {name=l59 lab=Y}
 C {lab_pin.sym} 420 500 0 0 {name=l60 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=M16 l=2u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-comment="pulls Y low while the bias is off, short to keep the Y track short"}
+comment="pulls Y low while the bias is off, 2 um long to keep the Y track short"}
 C {lab_pin.sym} 620 470 0 0 {name=l61 lab=Y}
 C {lab_pin.sym} 580 500 0 0 {name=l62 lab=VREF}
 C {lab_pin.sym} 620 530 0 0 {name=l63 lab=VSS}
