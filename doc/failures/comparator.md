@@ -122,7 +122,7 @@ The figures of each attempt are below. Bursts are the most in one call at 10 uA 
 
 - Attempts 1 and 2 had made the release at slow slower, not faster (314 ns against 296 ns at 2.9 mV of overdrive). Every change of FB reaches X through D, which carried 18.5 fF of wire (5.1 fF of it to X1) and the gates of the mirror. In the bench, D with 2 fF of wire, or the mirror at a quarter of its gate area, brought that release to 278 and 276 ns.
 - Change: M6 and M7 from 4u/4u to 2u/2u, D kept off the tracks next to D1 and X1 (11.8 fF of wire), and M13 from 1.35u/1u to 0.95u/0.7u, which halves its gate area on X at the same current. M13 at 0.5 um long shifted the trip so far at fast that the release bench never saw COMP rise again, so the length stayed at 0.7 um.
-- The mirror and D change alone left one call in the 44 us window at slow with 3 bursts (2.06 a call on average). With M13 shortened as well every call at 2.7 V took at most 2 bursts at every corner.
+- The mirror and D change alone left one call in the 44 us window at slow with 3 bursts (2.06 a call on average). With M13 shortened as well every call at 2.7 V took at most 2 bursts at every corner. At slow, 2.7 V, where the average stays at 2.00, a run of 150 us (more than two cycles of calls) gave 2 bursts in each of its 64 calls after the first 10 us.
 - The random offset of the mirror grows by about a factor of two with a quarter of the area. It adds to the spread that the trim has to take up (5 mV a code), and no mismatch run was made for it.
 - The extracted converter ran to its end at every corner at 2.7, 3.0 and 3.3 V. At 3.0 V it gave 57.7% at tt and 60.2% at slow, and 52.9% at fast against the 52% limit (53.4% before), since the second stage draws 2 IB more. The mean output moved up by 1 to 3 mV, which the trim takes up.
 - Still open: the decision stage has neither hysteresis nor regeneration, so the noise finding of the model notes stands, and the trip charge is still 0.25 to 0.48 pC against 0.1 pC.
