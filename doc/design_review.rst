@@ -213,9 +213,10 @@ falls through the trip at the converter's droop rates (old and new netlist, same
        no load against 49 ns before, 69 against 43 ns at 1 uA. In silicon, noise during that edge
        could give extra edges on COMP (reasoned only, as ngspice devices are silent in transient).
      - moderate
-     - Open. A current-starved Schmitt stage on Z, shown first not to stop ngspice over many copies
-       of the case that stopped it, and a ``.noise`` estimate at the trip point.
-     - A slow-ramp trip case that prints the edge time of Z (not built yet).
+     - Closed with an estimate (row K2): the noise that can change within one trip edge is 0.02 to
+       0.09 of the travel of FB during the edge. The whole-band noise exceeds it at fast (2.3), so a
+       current-starved Schmitt stage on Z stays the candidate if silicon shows extra edges.
+     - ``model_blocks`` slow-droop deck prints the edge time of Z and both noise ratios.
    * - D3
      - The cause of the stop was not shown. The converter at tt with the new netlist stopped at 43.7 us
        with reltol = 1e-3, and the 66 clean trim runs cover only tt and fast.
@@ -246,6 +247,72 @@ decks (LU.b in the main deck's latch-up table, and M1.e, M1.f, Mn.e, Mn.f and TM
 DRC runs those decks on every drawn block. The project writes no script that repeats a check that
 signoff makes, so these rules are judged only by the ``drc`` item of ``signoff/comparator.toml``,
 ``signoff/bias_gen.toml`` and ``signoff/divider.toml``.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read against the specification and the sign-off figures of the clean-clone run of
+commit 4294e1f. The findings and their repairs are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - Converter at tt, 2.7 V, 10 uA, comparator extracted: 3 bursts in some calls at every corner
+       (row ``bursts_per_call``). SNK swings between about 0.55 and 0.65 V at every output edge and
+       drifts with a 64 us cycle of calls, as the release after the second burst drifts from 221 to
+       435 ns.
+     - serious
+     - The proposed SNK leg was read first and not built (rows S1 to S5): SNK is not the cause. Logged
+       call by call, the third burst follows the call's phase against the clock, and the comparator
+       adds a dynamic hysteresis of 4.7 mV at tt and 7.0 mV at slow (the FB deficit at the trip plus
+       the overdrive that releases within 280 ns). Three attempts are in the comparator's failure
+       notes. The third (mirror M6, M7 at 2u/2u, D kept off its neighbours, M13 0.95u/0.7u, second
+       stage at 6 IB) brings that sum to 2.6 and 5.0 mV, and every call at 2.7 and 3.3 V takes at most
+       2 bursts at every corner, extracted. Release is 160, 221 and 105 ns, the comparator draws
+       378 nA against 330 nA, and efficiency at fast falls from 53.4% to 52.9%.
+     - ``converter`` at 2.7 and 3.3 V, every corner (``bursts_max``), ``comparator_release``,
+       ``efficiency_extracted``, and ``trim`` for the mirror's offset.
+   * - K2
+     - Chatter on the slow trip edge (row D2): the decision stage is not regenerative, and on a slow
+       droop Z follows Y for about 150 ns.
+     - moderate
+     - The model bench estimates the comparator's noise from ``.noise`` at its DC trip and compares it
+       with the travel of FB during the edge at 1 mV/us on VOUT. Over the comparator's whole band the
+       ratio is 0.55, 0.73 and 2.3 at slow, tt and fast. Most of that noise lies below 1 MHz, and above
+       1/(2 pi t_edge) the ratio is 0.02 to 0.09, so the noise that can change within one edge is a
+       tenth of the travel. No hysteresis was added. The figures are estimates, because ngspice has
+       no periodic noise analysis.
+     - ``model_blocks`` prints ``noise_ratio`` and ``noise_fast_ratio`` at every corner.
+   * - K3
+     - Phase 1 lasts 73 ns (ss MOS, best-case passives) and 185 ns (ff MOS, worst-case passives)
+       against 80 to 150 ns.
+     - minor
+     - Three attempts are recorded in the phase generator's failure notes: a MOS gate ramp (83 and
+       194 ns), a trip across a MOS resistor (held every corner and crossing, but spread 50 to 242 ns
+       over 12 mismatch samples against 86 to 185 ns as drawn, so it was backed out), and one current
+       through a MOS resistor (the falling clock ended phase 1). rhigh alone spans 1.96 over the corners
+       against the window's 1.875. The converter holds every binding row at both crossings. Listed in
+       ``signoff/pending``.
+     - ``make crossings``, ``phases``.
+   * - K4
+     - The CPU-time report counted runs by ngspice's analysis-time line, so ``bias_loop`` (a DC
+       analysis) read 0 runs.
+     - minor
+     - Every run folder counts, and the runs that printed no analysis time are listed by name.
+     - ``tests/test_cputime.py``.
+   * - K5
+     - The start-up runs, the longest, began after the last trim sample, at 18 of 26.5 minutes.
+     - minor
+     - The locked limits now list the start-up row first, and the sign-off starts its runs in the order
+       of the rows.
+     - ``.ci/run`` prints each bench's CPU time and longest run.
 
 Review of the sink leg and the tracking timer
 ---------------------------------------------
