@@ -17,6 +17,8 @@ DROOP_SLOW = 1e-3 / 1e-6         # V/s at VOUT, 1 uA into 1 nF
 DROOP_LOAD = 10e-3 / 1e-6        # V/s at VOUT, 10 uA into 1 nF
 OVERDRIVES = (2e-3, 5e-3, 10e-3)   # V at FB, release steps
 NOISE_BAND = (10.0, 10e9)          # Hz
+MIN_GAIN = 100                     # reference input to Y, at the noise deck's trip
+DECISION_BELOW_VIN = 0.7           # V, where the decision stage's PMOS turns on
 
 FIGURE = re.compile(r"^[ \t]*([A-Za-z_][A-Za-z0-9_]*)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
 
@@ -183,9 +185,17 @@ xdut vin_comp 0 vref fb pbias ncas comp comparator
 xlatch_p latch comp vin_b vin_b sg13_hv_pmos w=0.3u l=0.5u
 xlatch_n latch comp 0 0 sg13_hv_nmos w=0.3u l=0.6u
 
-vout vout_src 0 {source}
+{source}
 rout vout_src vout 100
 """
+
+# The comparator's gain is too high for an operating point at its trip, so a bench servo holds Y at the
+# decision stage's level through VOUT. Its filter corner is near 1e-10 Hz, so the loop is open over the
+# band of the noise analysis.
+SERVO = """bservo_in y_sense 0 v = v(xdut.y)
+rservo y_sense y_filtered 1e6
+cservo y_filtered 0 1e3
+bservo vout_src 0 v = {trip:.6f} + 0.01 * (v(y_filtered) - {decision:.4f})"""
 
 # The slowest droop, from 5 mV above the trip at FB to 6 mV below it
 SLOW_DROOP = """
@@ -240,17 +250,18 @@ rusage time
 .end
 """
 
-# At the DC trip, noise at the second-stage output over its gain from the reference input: over the
-# whole band, and above the frequency whose period is 2 pi times the trip edge of Z
+# At the DC trip, noise at the second-stage output Y over its gain from the reference input: over the
+# whole band, and above the frequency whose period is 2 pi times the trip edge of Z.
 NOISE = """
 .csparam vdd={vdd}
 .control
-dc vout {sweep_from:.6f} {sweep_to:.6f} {sweep_step:.3e}
-let half = vdd / 2
-meas dc vout_dc_trip when v(comp)=half
-echo "vout_dc_trip = $&vout_dc_trip"
-alter vout dc = $&vout_dc_trip
 op
+let vout_dc_trip = v(vout)
+let y_op = v(xdut.y)
+let i_bias_op = -i(vbias)
+echo "vout_dc_trip = $&vout_dc_trip"
+echo "y_op = $&y_op"
+echo "i_bias_op = $&i_bias_op"
 noise v(xdut.y) vref dec 20 {band_low:.3e} {band_high:.3e}
 setplot noise1
 let gain = onoise_spectrum[0] / inoise_spectrum[0]
@@ -293,7 +304,7 @@ class Runner:
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
         self.ngspice = ngspice
 
-    def run(self, name, body, title):
+    def run(self, name, body, title, allowed=()):
         """Runs one deck and returns the figures that its log printed."""
         deck = HEAD.format(title=title, header=self.header, netlist=self.netlist) + body
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
@@ -303,7 +314,7 @@ class Runner:
         if result.returncode != 0:
             raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
         path = os.path.join(self.folder, f"{name}.log")
-        check_log(path)
+        check_log(path, allowed)
         with open(path, errors="replace") as handle:
             return figures(handle.read())
 
@@ -356,7 +367,7 @@ def comparator(runner, ratio):
     guess = VREF / ratio
     start = 8e-6
     slow_end = start + (above - below) / ratio / DROOP_SLOW
-    source = (f"pwl(0 {guess + above / ratio:.6f} {start:.4e} {guess + above / ratio:.6f} "
+    source = (f"vout vout_src 0 pwl(0 {guess + above / ratio:.6f} {start:.4e} {guess + above / ratio:.6f} "
               f"{slow_end:.4e} {guess + below / ratio:.6f})")
     body = (COMPARATOR.format(vdd=runner.vdd, pbias=pbias, vref=VREF, source=source)
             + SLOW_DROOP.format(vdd=runner.vdd, stop=slow_end + 1e-6, settled=start - 0.1e-6,
@@ -377,7 +388,7 @@ def comparator(runner, ratio):
             points += [(time - 2e-6, points[-1][1]), (time - 2e-6 + 2e-9, level["below"])]
         points += [(time, points[-1][1]), (time + 2e-9, trip + overdrive / ratio)]
     stop = steps[-1][0] + 3e-6
-    source = "pwl(" + " ".join(f"{time:.5e} {value:.6f}" for time, value in points) + ")"
+    source = "vout vout_src 0 pwl(" + " ".join(f"{time:.5e} {value:.6f}" for time, value in points) + ")"
     releases = "\n".join(
         f"meas tran t_release_{index} when v(comp)=half fall=1 td={time:.4e}\n"
         f"let release_{index} = t_release_{index} - {time + 1e-9:.5e}\n"
@@ -396,13 +407,13 @@ def comparator(runner, ratio):
     release = sorted((overdrive, fast[f"release_{index}"]) for index, (_, overdrive) in enumerate(steps))
 
     # Noise at the DC trip
-    source = f"dc {trip:.6f}"
+    source = SERVO.format(trip=trip, decision=runner.vdd - DECISION_BELOW_VIN)
     body = (COMPARATOR.format(vdd=runner.vdd, pbias=pbias, vref=VREF, source=source)
-            + NOISE.format(vdd=runner.vdd, sweep_from=trip - 4e-3 / ratio, sweep_to=trip + 4e-3 / ratio,
-                           sweep_step=0.02e-3 / ratio, band_low=NOISE_BAND[0], band_high=NOISE_BAND[1],
+            + NOISE.format(vdd=runner.vdd, band_low=NOISE_BAND[0], band_high=NOISE_BAND[1],
                            edge_low=1 / (2 * math.pi * slow["z_edge"])))
     noise = need(runner.run("model_comparator_noise", body, "Gersc model: comparator noise at its trip"),
-                 ["vout_dc_trip", "gain", "noise", "noise_fast"], "model_comparator_noise")
+                 ["vout_dc_trip", "y_op", "i_bias_op", "gain", "noise", "noise_fast"], "model_comparator_noise")
+    trip_state(noise, runner.vdd, slow["i_bias"])
     return {
         "offset": slow["offset"],
         "i_bias": slow["i_bias"],
@@ -415,6 +426,17 @@ def comparator(runner, ratio):
         "trip_edge": slow["z_edge"] * DROOP_SLOW * ratio,
         "z_edge": slow["z_edge"],
     }
+
+
+def trip_state(values, vdd, i_bias):
+    """The noise deck's operating point must hold Y inside its swing with the gain of the second stage,
+    and the bias generator at the current of the transient run, with its precharge over."""
+    if not 0.2 * vdd < values["y_op"] < 0.9 * vdd or values["gain"] < MIN_GAIN:
+        raise MeasureError(f"model_comparator_noise: Y sits at {values['y_op']:.3f} V with a gain of "
+                           f"{values['gain']:.4g}, not at the trip")
+    if abs(values["i_bias_op"] / i_bias - 1) > 0.2:
+        raise MeasureError(f"model_comparator_noise: the bias generator draws {1e9 * values['i_bias_op']:.1f} nA "
+                           f"against {1e9 * i_bias:.1f} nA in the transient run")
 
 
 def parameters(runner):

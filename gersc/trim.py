@@ -125,15 +125,16 @@ def burst_period(vdd, iload):
     return 2 * CFLY * (vdd - 2 * TARGET) / iload
 
 
-def check_log(path):
-    """Refuses a run that fell back to a transient operating point, stopped, printed an error or left no log."""
+def check_log(path, allowed=()):
+    """Refuses a run that fell back to a transient operating point, stopped, printed an error or left no
+    log. A deck that checks its own operating point may name markers in allowed."""
     try:
         with open(path, errors="replace") as handle:
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     for marker in REFUSED:
-        if marker in text:
+        if marker in text and marker not in allowed:
             raise MeasureError(f"{os.path.basename(path)}: {marker}")
     if FINISHED not in text:
         raise MeasureError(f"{os.path.basename(path)} shows no finished analysis")

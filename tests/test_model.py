@@ -146,3 +146,16 @@ def test_log_figures_take_the_last_value_and_skip_garbled_ones():
     assert values == {"q_out": 1.6e-11, "ratio_8": 0.5457}
     with pytest.raises(MeasureError, match="noise"):
         characterise.need(values, ["q_out", "noise"], "deck")
+
+
+def test_trip_state_needs_y_inside_its_swing_with_gain_and_the_running_bias():
+    good = {"y_op": 2.3, "gain": 17000.0, "i_bias_op": 95e-9}
+    characterise.trip_state(good, 3.0, 94e-9)
+    with pytest.raises(MeasureError, match="Y sits"):
+        characterise.trip_state({**good, "y_op": 2.95}, 3.0, 94e-9)
+    with pytest.raises(MeasureError, match="Y sits"):
+        characterise.trip_state({**good, "gain": 1.3}, 3.0, 94e-9)
+    with pytest.raises(MeasureError, match="bias"):
+        characterise.trip_state({**good, "i_bias_op": 380e-9}, 3.0, 94e-9)
+    with pytest.raises(MeasureError, match="bias"):
+        characterise.trip_state({**good, "i_bias_op": 40e-9}, 3.0, 94e-9)

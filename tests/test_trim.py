@@ -269,3 +269,14 @@ def test_log_with_an_error_line_is_refused(tmp_path):
     log.write_text("Error: v(endnow): no such node\nTotal analysis time (seconds) = 90\n")
     with pytest.raises(MeasureError, match="Error"):
         trim.check_log(str(log))
+
+
+def test_a_named_marker_may_pass_but_the_others_still_refuse(tmp_path):
+    log = tmp_path / "noise.log"
+    log.write_text("Note: Transient op started\nTotal analysis time (seconds) = 1\n")
+    trim.check_log(str(log), allowed=("Transient op started",))
+    with pytest.raises(MeasureError):
+        trim.check_log(str(log))
+    log.write_text("Note: Transient op started\nError: no such vector\nTotal analysis time (seconds) = 1\n")
+    with pytest.raises(MeasureError):
+        trim.check_log(str(log), allowed=("Transient op started",))
