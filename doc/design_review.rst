@@ -159,8 +159,9 @@ the failing case as it was measured on the schematic, and the repair that the de
    * - F5
      - CI took about 40 minutes and 310 CPU-minutes, 77% of it in the trim.
      - moderate (open: three clean-clone runs of this code took 28.6, 27.4 and 30.1 minutes and 188
-       to 211 CPU-minutes, about 105 of them in the trim; the same decks vary by up to 12% in CPU
-       time from run to run, so the 30 minutes are not met reliably)
+       to 211 CPU-minutes, about 105 of them in the trim; with the model benches and the start-up
+       row first, two runs took 25.8 and 30.3 minutes; the same decks vary by up to 19% in CPU time
+       from run to run, so 30 minutes are not met reliably)
      - The trim holds FB at the string's nominal ratio of VOUT while the supply ramps, measures from
        6 us instead of 20 us, and takes both loads of a check supply in one run, with the load
        stepping after the heavy window; its decks use KLU. ``noload`` steps up to 50 ns and the
@@ -213,9 +214,10 @@ falls through the trip at the converter's droop rates (old and new netlist, same
        no load against 49 ns before, 69 against 43 ns at 1 uA. In silicon, noise during that edge
        could give extra edges on COMP (reasoned only, as ngspice devices are silent in transient).
      - moderate
-     - Closed with an estimate (row K2): the noise that can change within one trip edge is 0.02 to
-       0.09 of the travel of FB during the edge. The whole-band noise exceeds it at fast (2.3), so a
-       current-starved Schmitt stage on Z stays the candidate if silicon shows extra edges.
+     - Closed with an estimate (row K2): the noise that can change within one trip edge is 0.05 to
+       0.59 of the travel of FB during the edge. The whole-band noise exceeds the travel at tt and
+       fast (1.21 and 1.28), so a current-starved Schmitt stage on Z stays the candidate if silicon
+       shows extra edges.
      - ``model_blocks`` slow-droop deck prints the edge time of Z and both noise ratios.
    * - D3
      - The cause of the stop was not shown. The converter at tt with the new netlist stopped at 43.7 us
@@ -275,8 +277,10 @@ commit 4294e1f. The findings and their repairs are below.
        the overdrive that releases within 280 ns). Three attempts are in the comparator's failure
        notes. The third (mirror M6, M7 at 2u/2u, D kept off its neighbours, M13 0.95u/0.7u, second
        stage at 6 IB) brings that sum to 2.6 and 5.0 mV, and every call at 2.7 and 3.3 V takes at most
-       2 bursts at every corner, extracted. Release is 160, 221 and 105 ns, the comparator draws
-       378 nA against 330 nA, and efficiency at fast falls from 53.4% to 52.9%.
+       2 bursts at every corner, extracted. In the CI run of be98c2d release is 159, 224 and 104 ns,
+       the comparator draws 388 nA against 331 nA at tt (model bench), efficiency at fast falls from
+       53.4% to 52.9%, the light-load stretch row from 35.4% to 33.9%, and the trim's 15 samples end
+       within -7.5 to +7.7 mV in one insertion each.
      - ``converter`` at 2.7 and 3.3 V, every corner (``bursts_max``), ``comparator_release``,
        ``efficiency_extracted``, and ``trim`` for the mirror's offset.
    * - K2
@@ -284,11 +288,12 @@ commit 4294e1f. The findings and their repairs are below.
        droop Z follows Y for about 150 ns.
      - moderate
      - The model bench estimates the comparator's noise from ``.noise`` at its DC trip and compares it
-       with the travel of FB during the edge at 1 mV/us on VOUT. Over the comparator's whole band the
-       ratio is 0.55, 0.73 and 2.3 at slow, tt and fast. Most of that noise lies below 1 MHz, and above
-       1/(2 pi t_edge) the ratio is 0.02 to 0.09, so the noise that can change within one edge is a
-       tenth of the travel. No hysteresis was added. The figures are estimates, because ngspice has
-       no periodic noise analysis.
+       with the travel of FB during the edge at 1 mV/us on VOUT. With the comparator of row K1, over
+       its whole band the ratio is 0.79, 1.21 and 1.28 at slow, tt and fast (CI run of be98c2d). Most
+       of that noise lies below 1 MHz, and above 1/(2 pi t_edge) the ratio is 0.05, 0.11 and 0.59, so
+       the noise that can change within one edge is smaller than the travel, with the least margin at
+       fast. No hysteresis was added. The figures are estimates, because ngspice has no periodic
+       noise analysis.
      - ``model_blocks`` prints ``noise_ratio`` and ``noise_fast_ratio`` at every corner.
    * - K3
      - Phase 1 lasts 73 ns (ss MOS, best-case passives) and 185 ns (ff MOS, worst-case passives)

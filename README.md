@@ -38,40 +38,44 @@ PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 8b7ec8c (28.6 minutes on 8
-cores, 192 CPU-minutes of ngspice analysis). In every converter bench the comparator, the bias
-generator and the divider are their extracted layouts, and the phase generator and power stage are schematics with estimated wire
-loads, so signoff reports the rows as met on the schematic. Corners are typical (tt, 3.0 V, 27 C), slow
-(ss, 2.7 V, 0 C, rhigh and MIM worst case) and fast (ff, 3.3 V, 70 C, best case), and the supply of a
-row overrides the corner's where the row names one.
+The figures below come from `bash .ci/run` on a clean clone of commit be98c2d (30.3 minutes on 8
+cores, 200 CPU-minutes of ngspice analysis), whose verdict for the converter is SIGNOFF PASS. In
+every converter bench the comparator, the bias generator and the divider are their extracted
+layouts, and the phase generator and power stage are schematics with estimated wire loads, so
+signoff reports the rows as met on the schematic. Corners are typical (tt, 3.0 V, 27 C), slow (ss,
+2.7 V, 0 C, rhigh and MIM worst case) and fast (ff, 3.3 V, 70 C, best case), and the supply of a row
+overrides the corner's where the row names one.
 
 | Row | Limit | Figure | Worst case | Margin | Status |
 |---|---|---|---|---|---|
-| Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.0999 V | | 37 mV | met |
-| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0984 to 1.1007 V | tt, 2.7 V | 36 mV | met |
-| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 58.3% | | 3.3 points | met |
-| Efficiency, 3.0 V, 10 uA, core extracted | at least 52% | 53.4% (fast) to 61.7% (slow), 58.3% (tt) | fast | 1.4 points | met |
-| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 35.4% | | -4.6 points | missed |
-| Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.60 uA | | 0.40 uA | met |
-| Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 15.7 to 25.0 mV | fast, 3.3 V | 25 mV | met |
-| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 25.0 mV | | 5.0 mV | met |
-| Start-up from zero to within 2%, 10 uA | at most 50 us | 20.3 to 27.7 us | slow | 22 us | met |
+| Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.1020 V | | 40 mV | met |
+| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0999 to 1.1046 V | fast, 2.7 V | 37 mV | met |
+| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 57.7% | | 2.7 points | met |
+| Efficiency, 3.0 V, 10 uA, core extracted | at least 52% | 52.9% (fast) to 60.2% (slow), 57.7% (tt) | fast | 0.9 points | met |
+| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 33.9% | | -6.1 points | missed |
+| Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.66 uA | | 0.34 uA | met |
+| Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 14.8 to 24.7 mV | fast, 3.3 V | 25 mV | met |
+| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 18.0 mV | | 12.0 mV | met |
+| Start-up from zero to within 2%, 10 uA | at most 50 us | 17.1 to 27.8 us | slow | 22 us | met |
 | Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 6.9 us | slow, 10 us ramp | 3.1 us | met |
-| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -8.1 to +9.0 mV | fast sample 1 | 11.0 mV | met |
+| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -7.5 to +7.7 mV | fast sample 2 | 12.3 mV | met |
 | Trim insertions, 15 samples | at most 2 | 1 in every sample | | 1 | met |
-| Model against transistors | within 4 points | | | | not built |
-| Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 3 | every corner, 2.7 V | -1 | missed |
+| Model against transistors, tt, 3.0 V, 10 uA | within 4 points | -0.17 points | | 3.8 points | met |
+| Model efficiency, 3.0 V, 10 uA (own row) | at least 52% | 52.4% (fast) to 60.4% (slow) | fast | 0.4 points | met |
+| Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 2 | every corner, 2.7 V | 0 | met |
 | Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.14 V | fast | 0.09 V | met |
-| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 134 to 235 ns | slow | 15 ns | met |
+| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 104 to 224 ns | slow | 26 ns | met |
 | FB settling to 95% of a step (own row) | at most 100 ns | 2.1 to 2.2 ns | fast | 98 ns | met |
 | Phase 1 length (own row) | 80 to 150 ns | 87.0 to 139.3 ns | fast | 7.0 ns | met |
 | Bias loop overshoot on a step (own row) | at most 10% | under 0.003% | | | met |
 
-The drawn blocks' own configurations pass (comparator, bias generator and divider, zero DRC errors,
-LVS match, rows on their extracted netlists). The efficiency steps are in `doc/efficiency.md`. The
-open and unbuilt items are listed with their reasons in `signoff/pending`. The waveform below is the
-typical converter run of the first cut's sign-off (schematic, tt, 3.0 V, 10 uA, code 8); it has not
-been redrawn for this version.
+The four planted faults are caught. The drawn blocks' own configurations pass (comparator, bias
+generator and divider, zero DRC errors, LVS match, rows on their extracted netlists). The efficiency
+steps are in `doc/efficiency.md`. The one open item, the phase-1 timer at the crossings of the
+specification's ranges, is listed with its reason in `signoff/pending`. The light-load row, a
+stretch row, fell from 35.4% to 33.9% when the comparator's second stage went from 4 IB to 6 IB to
+end the third burst at 2.7 V. The waveform below is the typical converter run of the first cut's
+sign-off (schematic, tt, 3.0 V, 10 uA, code 8); it has not been redrawn for this version.
 
 ![VOUT, COMP and G2 at the typical corner](doc/converter_tt_3v0_10ua.png)
 
@@ -89,19 +93,19 @@ corner (`doc/model_efficiency.png`).
 
 | 3.0 V, 10 uA, core extracted | slow | tt | fast |
 |---|---|---|---|
-| model | 60.4% | 57.7% | 53.2% |
-| transistors | 61.7% | 58.3% | 53.4% |
+| model | 60.4% | 57.5% | 52.4% |
+| transistors | 60.2% | 57.7% | 52.9% |
 
-The transistors' figures come from `efficiency_extracted` in the clean-clone CI run of 6e9515e, the
-model's from `model_blocks` in the same run, whose model bench gave a difference of -0.59 points at
-tt. At 2.7 and 3.3 V the model stays within 1.9 points of the converter runs of that CI run.
+Both lines come from the clean-clone CI run of be98c2d (`model_blocks` and `efficiency_extracted`),
+whose model bench gave a difference of -0.17 points at tt. At 2.7 and 3.3 V the model's curves are
+compared with that run's converter runs in `doc/model.md`.
 
 The comparator's noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the model takes `.noise` at the comparator's DC trip, integrated over the
 comparator's own band, and compares it with the distance FB moves during the trip edge on the
-slowest droop (1 uA into 1 nF). Over the whole band the ratio is 0.55, 0.73 and 2.3 at slow, tt and
+slowest droop (1 uA into 1 nF). Over the whole band the ratio is 0.79, 1.21 and 1.28 at slow, tt and
 fast. Above the frequency whose period is 2 pi times the edge, which is the noise that can change
-within one edge, it is 0.02, 0.04 and 0.09.
+within one edge, it is 0.05, 0.11 and 0.59.
 
 ## Layout
 
@@ -115,7 +119,7 @@ all three extracted.
 |---|---|---|
 | bias generator | 34,779 um2 | K = 8 pair in units around M3, mirror devices side by side |
 | divider | 10,967 um2 | equal units in string order with a dummy at both ends |
-| comparator | 2,716 um2 | input pair common-centroid with dummies, mirror and cascodes interdigitated |
+| comparator | 2,404 um2 | input pair common-centroid with dummies, mirror and cascodes interdigitated |
 
 The latch-up rule LU.b and the wide-line spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR are rules of
 the kit's KLayout decks, which signoff's DRC runs on every drawn block. The project writes no script

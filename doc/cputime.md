@@ -1,5 +1,24 @@
 # CPU time of the sign-off
 
+## With the model benches
+
+The locked limits now list the start-up row first, so its three runs (up to 374 s) start with the
+trim instead of after it. The model benches add one converter run at tt and three sets of block
+decks (`model` 277 s, `model_blocks` 157 s of CPU in the run below), and the model fault reruns the
+block decks at three corners. Two clean-clone runs of `.ci/run` with both benches, with nothing else
+running on the machine:
+
+| Commit | Minutes | CPU-minutes | Trim CPU-minutes | Verdict of the converter |
+|---|---|---|---|---|
+| 6f95003 | 25.8 | 173 | 96 | FAIL (the model's noise deck stopped at slow, mended in be98c2d) |
+| be98c2d | 30.3 | 200 | 115 | PASS |
+
+The decks of the two runs differ only in the model's noise deck, yet the trim took 19% more CPU time
+in the second, so the spread of this machine's speed from run to run still decides whether the run
+ends inside 30 minutes. The 25 minutes aimed at are not met reliably.
+
+## Before the model
+
 The clean-clone run of `.ci/run` on commit b156a42 took 49 minutes on 8 cores and 365 CPU-minutes
 of ngspice analysis, 72% of them in the trim. The clean-clone run on commit 8b7ec8c took 28.6
 minutes and 192 CPU-minutes, 55% of them in the trim; a second one on b055d6c, which changed only
@@ -99,7 +118,7 @@ runs by up to 12%, which is the spread of this machine's speed from run to run.
 The trim decks set `.option klu`. In a clean-clone run with KLU for the whole configuration, all
 58 trim runs went through, their errors within 0.02 mV of the sparse solver's and 6% faster, but the
 slow efficiency run stopped at 3.3 us, so every other bench keeps the sparse solver. KLU breaks
-`.noise`, which no bench of the configuration runs.
+`.noise`, so the model's noise deck keeps the sparse solver as well.
 
 ## Where the time goes now
 

@@ -34,6 +34,7 @@ tt, and a keeper in the request latch fought the clearing PMOS for 74 fC while D
 | 2. final drivers at half width, phase-1 timer capacitor 13 fF for the real bias | 61.2% | 57.4% | 53.2% |
 | 3. comparator output stage with bounded currents (`doc/failures/comparator.md`), bias generator and divider extracted | 62.0% | 58.9% | no figure |
 | 4. comparator decision stage without the latch of Z and W1, M19 at 4 IB, comparator drawn, whole core extracted | 61.7% | 58.3% | 53.4% |
+| 5. comparator second stage at 6 IB, mirror at 2u/2u, M13 0.95u/0.7u, for at most 2 bursts a call at 2.7 V | 60.2% | 57.7% | 52.9% |
 
 Step 3 comes from the clean-clone CI run of this version. Its fast run stopped ngspice at 22.8 us
 (`doc/failures/converter.md`). The same circuit with the bias generator's schematic gave 54.8% at fast
@@ -53,3 +54,6 @@ against step 3 at tt, mostly the longer fight of M17 with the 4 IB sink on a slo
 `doc/design_review.rst`). The fast corner stands at 53.4%, above the specification's 52% and below the
 55% aimed at.
 
+Step 5 comes from the clean-clone CI run of be98c2d (`efficiency_extracted`). It trades 0.5 points at
+fast and 0.6 at tt for the third burst at 2.7 V (the comparator's failure notes, "Third burst in a
+call at 2.7 V"): the comparator draws about 50 nA more.

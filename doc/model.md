@@ -61,39 +61,39 @@ within 0.3% at every corner.
 
 ## Agreement with the transistors
 
-The transistor figures below come from the clean-clone CI run of commit 6e9515e (`bash .ci/run`,
+The transistor figures below come from the clean-clone CI run of commit be98c2d (`bash .ci/run`,
 converter and efficiency benches, phase generator and power stage as schematics, core extracted).
-The model's come from `make model-curves` on the same netlists, which runs the block decks at each
-corner and supply.
+The model's at 3.0 V come from `model_blocks` in the same run, those at 2.7 and 3.3 V from
+`make model-curves` on the same netlists.
 
 | 10 uA | slow | tt | fast |
 |---|---|---|---|
-| 2.7 V, model / transistors | 64.7% / 66.3% | 61.6% / 63.2% | 56.1% / 57.9% |
-| 3.0 V, model / transistors | 60.4% / 61.7% | 57.7% / 58.3% | 53.2% / 53.4% |
-| 3.3 V, model / transistors | 55.7% / 55.6% | 53.4% / 53.5% | 49.3% / 49.8% |
-| 3.0 V, input power, model / transistors | 18.24 / 18.37 uW | 19.08 / 18.83 uW | 20.72 / 20.58 uW |
+| 2.7 V, model / transistors | 64.6% / 65.9% | 61.4% / 62.5% | 55.3% / 56.3% |
+| 3.0 V, model / transistors | 60.4% / 60.2% | 57.5% / 57.7% | 52.4% / 52.9% |
+| 3.3 V, model / transistors | 55.6% / 55.6% | 53.1% / 53.5% | 48.6% / 49.2% |
+| 3.0 V, input power, model / transistors | 18.30 / 17.83 uW | 19.20 / 19.20 uW | 21.04 / 20.73 uW |
 
-At tt, 2.7 V and 1 uA the model gives 35.3% against 35.4%. Every point lies within 1.9 points, and
-the model reads low at 2.7 V by 1.6 to 1.9 points. The transistors' figure itself moves by up to
+At tt, 2.7 V and 1 uA the model gives 33.8% against 33.9%. Every point lies within 1.4 points, and
+the model reads low at 2.7 V by 1.0 to 1.3 points. The transistors' figure itself moves by up to
 about 0.8 point with the window, because the energy on the decoupling at the window's ends counts as
 delivered and the output at a burst start varies by up to 5 mV with the call's phase against the
 clock.
 
-The model bench at tt (`signoff sim signoff/gersc.toml model --corner tt`, and the same run in CI)
-gives a difference of -0.59 points. Its converter run gives 1.0999 V mean output, 25.0 mV ripple,
-1.24 bursts a call on average and 18.83 uW of input power, against 1.1020 V, 23.2 mV, one burst and
-19.08 uW from the model. The model places the mean 2 mV high because it takes the threshold from a
-slow droop, while the converter trips on a 10 mV/us droop. It also gives one burst a call at 2.7 V,
-where the converter takes two or three (row `bursts_per_call`), because it knows only the release
-after a step and not the slow trip that precedes it.
+The model bench at tt gives a difference of -0.17 points in that run. Its converter run gives
+1.1020 V mean output, 18.0 mV ripple, one burst a call and 19.20 uW of input power, against
+1.1043 V, 23.1 mV, one burst and 19.20 uW from the model. The model places the mean 2 mV high and
+its ripple 5 mV high, because it takes the threshold from a slow droop and lets the output droop for
+half a clock period on average before the burst lands, while the converter trips on a 10 mV/us droop
+a little earlier in the period. At 2.7 V the model gives one burst a call where the converter takes
+two, because it knows only the release after a step and not the slow trip that precedes it.
 
 The losses at tt, 3.0 V, 10 uA (model, same run):
 
 | Term | Power |
 |---|---|
-| charge sharing | 4.03 uW |
-| comparator | 1.68 uW |
-| drive | 1.56 uW |
+| charge sharing | 4.01 uW |
+| comparator | 1.79 uW |
+| drive | 1.57 uW |
 | bias generator | 0.28 uW |
 | clock buffers | 0.26 uW |
 | divider string | 0.11 uW |
@@ -107,27 +107,29 @@ each corner (`make model-curves`), with the converter runs of that CI run as cir
 ## Comparator noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's
-noise is an estimate. The noise deck finds the DC trip (COMP at VIN/2) with the bias generator and the
-divider in place, runs `.noise` from the reference input to the second-stage output Y, and divides the
-integrated output noise by the gain at 10 Hz, so the comparator's own response sets the band. The
-figure is compared with the distance that FB moves while the trip edge of Z is in progress (20% to
-80% of VIN) on the slowest droop, 1 mV/us at VOUT (1 uA into 1 nF). A second figure integrates only
-above 1/(2 pi t_edge), the noise that can change within one trip edge. The figures come from
-`signoff sim signoff/gersc.toml model_blocks --corner tt,slow,fast --at vdd=3.0` on the netlists above.
+noise is an estimate. The comparator's gain is too high for an operating point at its trip, so in the
+noise deck a bench servo with a filter corner near 1e-10 Hz holds Y at the decision stage's level
+(about 0.7 V below VIN) through VOUT, with the bias generator and the divider in place. `.noise`
+then runs from the reference input to Y, and the integrated output noise is divided by the gain at
+10 Hz, so the comparator's own response sets the band. The figure is compared with the distance that
+FB moves while the trip edge of Z is in progress (20% to 80% of VIN) on the slowest droop, 1 mV/us at
+VOUT (1 uA into 1 nF). A second figure integrates only above 1/(2 pi t_edge), the noise that can
+change within one trip edge. The figures come from `model_blocks` in the CI run of be98c2d.
 
 | Slowest droop, 3.0 V | slow | tt | fast |
 |---|---|---|---|
-| noise at FB, rms, 10 Hz to 10 GHz (estimate) | 52 uV | 58 uV | 179 uV |
-| the same above 1/(2 pi t_edge) (estimate) | 1.9 uV | 3.5 uV | 7.3 uV |
-| trip edge of Z, t_edge | 173 ns | 147 ns | 141 ns |
-| FB travel during the edge | 94 uV | 80 uV | 77 uV |
-| whole-band noise over travel | 0.55 | 0.73 | 2.3 |
-| noise above the edge rate over travel | 0.02 | 0.04 | 0.09 |
+| noise at FB, rms, 10 Hz to 10 GHz (estimate) | 77 uV | 100 uV | 154 uV |
+| the same above 1/(2 pi t_edge) (estimate) | 4.8 uV | 8.7 uV | 71 uV |
+| trip edge of Z, t_edge | 178 ns | 150 ns | 221 ns |
+| FB travel during the edge | 97 uV | 82 uV | 120 uV |
+| whole-band noise over travel | 0.79 | 1.21 | 1.28 |
+| noise above the edge rate over travel | 0.05 | 0.11 | 0.59 |
 
-The comparator's gain to Y falls from about 6,600 (fast) to 31,000 (tt) at 10 Hz with a first pole
-near 100 kHz, and most of its noise lies below 1 MHz. At the fast corner the whole-band noise is
-larger than the travel, so by that measure extra edges on COMP are to be expected in silicon, and the
-decision stage would need hysteresis or regeneration that ngspice runs through. Noise that slow moves
-the trip instant from call to call but hardly changes within one 141 ns edge, and the part that can
-change within the edge is a tenth of the travel at every corner. We read the second figure as the
-one that decides chatter, with the caveat that both are estimates from a linearised DC point.
+The comparator's gain to Y at 10 Hz is 1,900 at fast and 16,000 to 37,000 at tt and slow, with a
+first pole near 100 kHz, so most of its noise lies below 1 MHz. At tt and fast the whole-band noise
+is larger than the travel, so by that measure extra edges on COMP are to be expected in silicon, and
+the decision stage would need hysteresis or regeneration that ngspice runs through. Noise that slow
+moves the trip instant from call to call but hardly changes within one edge. The part that can
+change within the edge is a tenth of the travel or less at slow and tt, and 0.59 of it at fast. We
+read the second figure as the one that decides chatter, with the caveat that both are estimates from
+a linearised operating point, and the fast corner has the least margin.
