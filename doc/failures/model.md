@@ -7,5 +7,5 @@
 
 ## Noise deck at the trip of the faster comparator
 
-- Cause: the noise deck swept VOUT through the comparator's trip and then asked for an operating point at the crossing. With the comparator's faster first stage, the slow corner found that point only by a transient op, which put Y at VIN with a gain of 1.3, and the log check refused the run. A check of the state it found showed that even at tt and fast the point had COMP at a rail, so the earlier figures were taken off the crossing.
+- Cause: the noise deck swept VOUT through the comparator's trip and then asked for an operating point at the crossing. With the comparator's faster first stage, the slow corner found that point only by a transient op, which put Y at VIN with a gain of 1.3, and the log check refused the run. A check of the state it found showed that at tt and fast the point had COMP at a rail while Y stayed in its linear range, because COMP crosses within a fraction of a sweep step.
 - Fix: a bench servo with a filter corner near 1e-10 Hz holds Y at the decision stage's level through VOUT, so the operating point converges by Newton at every corner, and the deck prints Y, the gain and the bias generator's current, which the model checks (Y inside its swing, a gain of at least 100, the bias current of the transient run). The loop is open over the noise band.
