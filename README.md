@@ -142,10 +142,11 @@ The tests:
 `make layout` runs the Magic scripts in `layout/` into `build/layout/`, and `make plot-layout`
 draws `doc/core_layout.png` from them. `make signoff` runs the whole sign-off of the converter, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
-outside CI (results in `doc/crossings.md`). Three clean-clone runs of `.ci/run` on this code took
-28.6, 27.4 and 30.1 minutes on 8 cores (188 to 211 CPU-minutes, about 105 of them in the trim
-bench), against an aim of 30 minutes; what was changed to get there, with the figures before and
-after, is in `doc/cputime.md`.
+outside CI (results in `doc/crossings.md`). `make model-curves` runs the model's block decks at
+every corner and supply, outside CI, and draws `doc/model_efficiency.png`. With the model benches,
+clean-clone runs of `.ci/run` took 25.8 and 30.3 minutes on 8 cores (173 and 200 CPU-minutes, 96
+and 115 of them in the trim bench), against an aim of 30 minutes; the figures are in
+`doc/cputime.md`.
 
 ## Tools
 
