@@ -180,7 +180,8 @@ def trim_reach(parameters):
 
 
 def noise_ratio(parameters):
-    """Comparator noise over the FB travel of one trip edge. Above 1, noise can add edges on COMP."""
+    """Comparator noise over the FB travel of one trip edge. Above 1, noise can add edges on COMP. The
+    noise is an estimate from .noise at the DC trip, since ngspice has no periodic noise analysis."""
     if not (math.isfinite(parameters.noise) and math.isfinite(parameters.trip_edge)) or parameters.trip_edge <= 0:
         raise ModelError("noise and trip edge travel are needed for the ratio")
     return parameters.noise / parameters.trip_edge

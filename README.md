@@ -144,8 +144,8 @@ draws `doc/core_layout.png` from them. `make signoff` runs the whole sign-off of
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI (results in `doc/crossings.md`). `make model-curves` runs the model's block decks at
 every corner and supply, outside CI, and draws `doc/model_efficiency.png`. With the model benches,
-clean-clone runs of `.ci/run` took 25.8 and 30.3 minutes on 8 cores (173 and 200 CPU-minutes, 96
-and 115 of them in the trim bench), against an aim of 30 minutes; the figures are in
+clean-clone runs of `.ci/run` took 25.8, 30.3 and 26.6 minutes on 8 cores (173 to 200
+CPU-minutes, 96 to 115 of them in the trim bench), against an aim of 30 minutes; the figures are in
 `doc/cputime.md`.
 
 ## Tools

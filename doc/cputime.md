@@ -12,10 +12,12 @@ running on the machine:
 |---|---|---|---|---|
 | 6f95003 | 25.8 | 173 | 96 | FAIL (the model's noise deck stopped at slow, mended in be98c2d) |
 | be98c2d | 30.3 | 200 | 115 | PASS |
+| 92ced57 | 26.6 | 174 | 97 | PASS |
 
-The decks of the two runs differ only in the model's noise deck, yet the trim took 19% more CPU time
-in the second, so the spread of this machine's speed from run to run still decides whether the run
-ends inside 30 minutes. The 25 minutes aimed at are not met reliably.
+The last two runs differ only in documents and give the same figure in every row, yet the trim took
+19% more CPU time in the second than in the third, so the spread of this machine's speed from run to
+run still decides whether the run ends inside 30 minutes. The 25 minutes aimed at are not met
+reliably.
 
 ## Before the model
 
