@@ -57,7 +57,7 @@ plus the comparator's release (interpolated in its overdrive after the step) ove
 The share s comes from the stage deck's charge into VOUT. It is 1.00 to 1.02 because CFLY is measured
 at 1.0 to 1.2 V across it and the MIM's capacitance grows a little with the 1.9 V it sees in phase 1.
 The stage's input charge that the equations give from s, C_top and C_bottom agrees with the deck's own
-within 0.3% at every corner.
+within 0.3% at every corner (`model_blocks` in the clean-clone CI run of be98c2d, 3.0 V).
 
 ## Agreement with the transistors
 

@@ -3,7 +3,7 @@
 ## Plates split by the flying capacitor's voltage
 
 - Cause: the first plate deck took CFLY, C_top and C_bottom from VOUT ramps alone, with the switches in four states. CFLY sat at 1.0 to 1.2 V in one state and at 1.8 to 2.0 V in another, and the MIM's voltage coefficient (about 1.5% between the two) landed in the plates. C_top came out at -15 fF at tt.
-- Fix: the two windows that split the plates (S1 and S2 on) now ramp VIN and VOUT over the same bias of CFLY, one from each side, so the coefficient drops out. C_top is 31 to 33 fF and C_bottom 80 to 96 fF at the three corners.
+- Fix: the two windows that split the plates (S1 and S2 on) now ramp VIN and VOUT over the same bias of CFLY, one from each side, so the coefficient drops out. C_top is 31 to 33 fF and C_bottom 80 to 96 fF at the three corners (`model_blocks` in the clean-clone CI run of be98c2d, 3.0 V, schematic power stage).
 
 ## Noise deck at the trip of the faster comparator
 
