@@ -14,30 +14,90 @@ proc cut {level x y} {
     pad via$level $x $y 0.2
 }
 
-# SPINE
-# Every net that leaves a row has a Metal4 column here. Rows and the tall parts reach it on Metal3.
-# Columns marked - are VSS shields between nets that switch and nets that must stay quiet.
-set spine_x0 31.0
-set spine_pitch 0.8
-set spine_nets {VSS VIN PBIAS NCAS - NBIAS - PREF - RSRC - STARTUP - PRECHARGE - PRECHARGE_B - TIMER - RAMP -
-    HOLD TRIGGER FLOOR PBIAS_BOOST_SRC PBIAS_REPLICA PBIAS_REPLICA_SRC NCAS_REPLICA NCAS_REPLICA_SRC
-    NCAS_REPLICA_FLOOR NCAS_REPLICA_CUT}
-set spine_ys [dict create]
+# FLOORPLAN
+# From the left: the master's resistor, the floor and replica resistors, which run on under spine A, the NMOS
+# rows, spine B and the PMOS rows. The keeper runs along the bottom, under all of them. The capacitors sit
+# over the resistors, and the timer and precharge capacitors above the PMOS rows.
+set stripe_pitch 0.98
+set rm_x0 2.5
+set rf_x0 [expr {$rm_x0 + 29 * $stripe_pitch + 1.6}]
+set rows_x0 [expr {$rf_x0 + 71 * $stripe_pitch + 2.05}]
 
-proc spine_x {net} {
-    set index [lsearch -exact $::spine_nets $net]
-    if {$index < 0} {
-        error "no spine column for $net"
+# SPINES
+# Every net that leaves a row has a Metal4 column in the spine of its rows, and the nets of both groups of rows
+# are bridged on Metal3 through the device bands of the NMOS rows. Columns marked - are VSS shields between
+# nets that switch and nets that must stay quiet.
+set spine_pitch 0.8
+set spine_nets(A) {VSS VIN PBIAS NCAS - NBIAS - PREF - RSRC - STARTUP - PRECHARGE - PRECHARGE_B - TIMER - RAMP -
+    HOLD TRIGGER FLOOR PBIAS_BOOST_SRC PBIAS_REPLICA NCAS_REPLICA NCAS_REPLICA_FLOOR NCAS_REPLICA_CUT}
+set spine_nets(B) {VSS PBIAS NCAS - NBIAS - PREF - PRECHARGE - PRECHARGE_B - TIMER - PBIAS_REPLICA
+    PBIAS_REPLICA_SRC NCAS_REPLICA NCAS_REPLICA_SRC VIN}
+set spine_x0(A) [expr {$rows_x0 - [llength $spine_nets(A)] * $spine_pitch - 2.0}]
+set spine_ys(A) [dict create]
+set spine_ys(B) [dict create]
+set spine A
+set metal3 {}
+
+proc spine_x {net {name ""}} {
+    if {$name eq ""} {
+        set name $::spine
     }
-    return [expr {$::spine_x0 + $index * $::spine_pitch}]
+    set index [lsearch -exact $::spine_nets($name) $net]
+    if {$index < 0} {
+        error "no column for $net in spine $name"
+    }
+    return [expr {$::spine_x0($name) + $index * $::spine_pitch}]
+}
+
+proc mark {net y {name ""}} {
+    if {$name eq ""} {
+        set name $::spine
+    }
+    dict lappend ::spine_ys($name) $net $y
+}
+
+# Every Metal3 run and pad between the spines is kept, so that two nets that meet are reported.
+proc metal3 {net x1 x2 y {half 0.1}} {
+    lappend ::metal3 [list $net [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $y $half]
+}
+
+proc check_metal3 {} {
+    set count [llength $::metal3]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::metal3 $i] net x1 x2 y half
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::metal3 $j] other u1 u2 v other_half
+            if {$net eq $other || $u1 > $x2 + 0.21 || $x1 > $u2 + 0.21} {
+                continue
+            }
+            if {abs($y - $v) < $half + $other_half + 0.21} {
+                error "Metal3 of $net and $other meet near ($x1, $y)"
+            }
+        }
+    }
 }
 
 # Metal3 from (x, y) to the net's column, with the Via3 there.
 proc link {net x y} {
     set column [spine_x $net]
-    hwire m3 [expr {min($x, $column) - 0.15}] [expr {max($x, $column) + 0.15}] $y
+    set left [expr {min($x, $column) - 0.15}]
+    set right [expr {max($x, $column) + 0.15}]
+    hwire m3 $left $right $y
     cut 3 $column $y
-    dict lappend ::spine_ys $net $y
+    mark $net $y
+    metal3 $net $left $right $y
+}
+
+# Metal3 from the net's column in spine A to its column in spine B.
+proc bridge {net y} {
+    set left [expr {[spine_x $net A] - 0.15}]
+    set right [expr {[spine_x $net B] + 0.15}]
+    hwire m3 $left $right $y
+    cut 3 [spine_x $net A] $y
+    cut 3 [spine_x $net B] $y
+    mark $net $y A
+    mark $net $y B
+    metal3 $net $left $right $y
 }
 
 # DEVICES
@@ -121,7 +181,8 @@ proc row {rail_net rail_y x0 tracks devices} {
     set column [spine_x $rail_net]
     hwire m1 [expr {$column - 0.15}] [expr {$x_end + 0.15}] $rail_y 0.3
     stack $column $rail_y 1 4
-    dict lappend ::spine_ys $rail_net $rail_y
+    mark $rail_net $rail_y
+    metal3 $rail_net [expr {$column - 0.15}] [expr {$column + 0.15}] $rail_y 0.25
     if {$rail_net eq "VIN"} {
         rect nwell [expr {$x0 - 0.6}] [expr {$rail_y - 0.7}] [expr {$x_end + 0.6}] [expr {$base + $tallest + 0.62}]
     }
@@ -140,10 +201,10 @@ foreach spec {{nmos 1 4} {nmos 2.5 4} {nmos 2 4} {nmos 2 1} {nmos 1 1} {nmos 2.5
               {nmos 0.15 100} {pmos 0.15 250}} {
     mos_cell {*}$spec
 }
-set resistor_cells [dict create]
-foreach {length count} {230 6 255 12} {
-    dict set resistor_cells $length [device rhigh w 0.5 l $length nx $count guard 0 bar 0 vias 0]
-}
+
+# Each schematic resistor is seven units in series.
+set rm_cell [device rhigh w 0.5 l 32.855 nx 30 guard 0 bar 0 vias 0]
+set rf_cell [device rhigh w 0.5 l 36.43 nx 72 guard 0 bar 0 vias 0]
 set cap_big [device cap_cmim w 26 l 26]
 set cap_timer [device cap_cmim w 8 l 8]
 set cap_small [device cap_cmim w 7 l 7]
@@ -152,8 +213,7 @@ load bias_gen
 
 # MASTER AND MIRRORS
 # The eight units of M4 sit four on each side of M3, so the K = 8 pair shares its centre.
-set rows_x0 [expr {$spine_x0 + [llength $spine_nets] * $spine_pitch + 2.0}]
-set rail_y 7.0
+set rail_y 3.3
 set row_n1 [concat \
     [list {nmos 1 4 VSS NBIAS HOLD} {nmos 2.5 4 VSS NBIAS PBIAS}] \
     [unit 4 {nmos 2 4 RSRC NBIAS PREF}] \
@@ -162,17 +222,19 @@ set row_n1 [concat \
     [list {nmos 2 1 VSS NBIAS STARTUP}]]
 lassign [row VSS $rail_y $rows_x0 {PBIAS NBIAS RSRC PREF = STARTUP HOLD} $row_n1] row_end channel_top
 set rows_x1 $row_end
+set bands [list [expr {$rail_y + 0.6}]]
 
-set rail_y [expr {$channel_top + 1.8}]
+set rail_y [expr {$channel_top + 1.0}]
 set row_n2 [concat \
     [unit 4 {nmos 2.5 4 PBIAS_BOOST_SRC NBIAS PBIAS_REPLICA}] \
     [list {nmos 2 1 TRIGGER NBIAS PRECHARGE} {nmos 1 4 FLOOR NCAS NCAS}] \
     [unit 4 {nmos 1 4 NCAS_REPLICA_FLOOR NCAS_REPLICA NCAS_REPLICA}]]
 lassign [row VSS $rail_y $rows_x0 {NCAS FLOOR NBIAS = NCAS_REPLICA NCAS_REPLICA_FLOOR PBIAS_REPLICA PBIAS_BOOST_SRC TRIGGER PRECHARGE} $row_n2] row_end channel_top
 set rows_x1 [expr {max($rows_x1, $row_end)}]
+lappend bands [expr {$rail_y + 0.6}]
 
 # PRECHARGE LOGIC AND CUTS
-set rail_y [expr {$channel_top + 1.8}]
+set rail_y [expr {$channel_top + 1.0}]
 set row_n3 [concat \
     [list {nmos 1 1 VSS STARTUP PREF} {nmos 1 1 VSS RAMP RAMP}] \
     [unit 4 {nmos 2.5 1 VSS RAMP TIMER}] \
@@ -182,17 +244,22 @@ set row_n3 [concat \
     [list {nmos 1 0.6 NCAS PRECHARGE NCAS_REPLICA}]]
 lassign [row VSS $rail_y $rows_x0 {PREF NCAS = NCAS_REPLICA NCAS_REPLICA_CUT PBIAS_BOOST_SRC STARTUP HOLD TRIGGER PRECHARGE PRECHARGE_B TIMER RAMP} $row_n3] row_end channel_top
 set rows_x1 [expr {max($rows_x1, $row_end)}]
+set rows_top $channel_top
+lappend bands [expr {$rail_y + 0.6}]
 
 # PMOS MIRRORS
 # M1, M2 and M9 stay whole and side by side, in one orientation. Halves of 1 um for an M1 M2 M2 M1 order
 # left NCAS 21 mV low, because the narrow-width shift of the halves does not reach the 2.5 um M9.
-set rail_y [expr {$channel_top + 2.5}]
+set spine B
+set spine_x0(B) [expr {$rows_x1 + 2.0}]
+set pmos_x0 [expr {$spine_x0(B) + [llength $spine_nets(B)] * $spine_pitch + 2.0}]
+set rail_y 3.3
 set row_p1 [concat \
     [list {pmos 2 4 VIN PREF NBIAS} {pmos 2 4 VIN PREF PREF} {pmos 2.5 4 VIN PREF NCAS}] \
     [unit 4 {pmos 2.5 4 NCAS_REPLICA_SRC PREF NCAS_REPLICA}] \
     [list {pmos 1 4 VIN PBIAS PBIAS} {pmos 2 4 VIN PBIAS TIMER}]]
-lassign [row VIN $rail_y $rows_x0 {PREF NBIAS NCAS PBIAS = NCAS_REPLICA_SRC NCAS_REPLICA TIMER} $row_p1] row_end channel_top
-set rows_x1 [expr {max($rows_x1, $row_end)}]
+lassign [row VIN $rail_y $pmos_x0 {PREF NBIAS NCAS PBIAS = NCAS_REPLICA_SRC NCAS_REPLICA TIMER} $row_p1] row_end channel_top
+set pmos_x1 $row_end
 
 set rail_y [expr {$channel_top + 2.5}]
 set row_p2 [concat \
@@ -201,54 +268,72 @@ set row_p2 [concat \
     [unit 2 {pmos 2 0.5 VIN PRECHARGE_B PBIAS_REPLICA_SRC}] \
     [list {pmos 0.5 0.5 PBIAS_REPLICA PRECHARGE_B PBIAS}] \
     [unit 2 {pmos 2 0.5 VIN PRECHARGE_B NCAS_REPLICA_SRC}]]
-lassign [row VIN $rail_y $rows_x0 {PBIAS = PBIAS_REPLICA PBIAS_REPLICA_SRC NCAS_REPLICA_SRC TIMER PRECHARGE PRECHARGE_B} $row_p2] row_end channel_top
-set rows_x1 [expr {max($rows_x1, $row_end)}]
-set rows_top $channel_top
+lassign [row VIN $rail_y $pmos_x0 {PBIAS = PBIAS_REPLICA PBIAS_REPLICA_SRC NCAS_REPLICA_SRC TIMER PRECHARGE PRECHARGE_B} $row_p2] row_end channel_top
+set pmos_x1 [expr {max($pmos_x1, $row_end)}]
+set pmos_top $channel_top
+
+# BRIDGES
+# Slots 0.8 um apart in the device bands of the NMOS rows, the master's nets through the master's own row and
+# the precharge nets through the precharge row.
+proc slot {band index} {
+    return [expr {[lindex $::bands $band] + 0.1 + 0.8 * $index}]
+}
+
+bridge NBIAS [slot 0 0]
+bridge PREF [slot 0 1]
+bridge PBIAS [slot 0 2]
+bridge NCAS [slot 0 3]
+bridge PBIAS_REPLICA [slot 1 0]
+bridge VIN [slot 1 1]
+bridge NCAS_REPLICA [slot 1 3]
+bridge PRECHARGE [slot 2 0]
+bridge TIMER [slot 2 1]
+bridge PRECHARGE_B [slot 2 2]
 
 # CAPACITORS
-# Each plate leaves on the left: the bottom plate through a Metal5 tab, the top plate through TopMetal1
-# onto a Metal5 island of its own. Caps are stacked so that no two links share a height.
-proc capacitor {cell half top_half x y top_net bottom_net} {
+# The plates leave on the side towards a spine (side 1 right, -1 left): the bottom plate through a Metal5 tab,
+# the top plate through TopMetal1 onto a Metal5 island of its own.
+proc capacitor {cell half top_half x y side top_net island_y bottom_net tab_y} {
     place $cell $x $y
-    set edge [expr {$x - $half}]
+    set edge [expr {$x + $side * $half}]
 
-    set tab_y [expr {$y - 2.5}]
-    rect m5 [expr {$edge - 2.5}] [expr {$tab_y - 0.5}] [expr {$edge + 0.5}] [expr {$tab_y + 0.5}]
-    stack [expr {$edge - 2.0}] $tab_y 3 5
-    link $bottom_net [expr {$edge - 2.0}] $tab_y
+    rect m5 [expr {$edge - $side * 0.5}] [expr {$tab_y - 0.5}] [expr {$edge + $side * 2.5}] [expr {$tab_y + 0.5}]
+    stack [expr {$edge + $side * 2.0}] $tab_y 3 5
+    link $bottom_net [expr {$edge + $side * 2.0}] $tab_y
 
-    set island_x [expr {$edge - 1.0}]
-    set island_y [expr {$y + 1.5}]
+    set island_x [expr {$edge + $side * 1.0}]
     stack $island_x $island_y 3 5
     pad m5 $island_x $island_y 1.0
     pad via5 $island_x $island_y 0.62
-    rect m6 [expr {$island_x - 1.0}] [expr {$island_y - 1.0}] [expr {$x - $top_half + 1.0}] [expr {$island_y + 1.0}]
+    rect m6 [expr {$x + $side * ($top_half - 1.0)}] [expr {$island_y - 1.0}] [expr {$island_x + $side * 1.0}] [expr {$island_y + 1.0}]
     link $top_net $island_x $island_y
 }
 
-set cap_x [expr {$rows_x0 + 18.0}]
-set cap_y [expr {$rows_top + 20.0}]
-capacitor $cap_big 13.6 12.8 $cap_x $cap_y PBIAS VIN
-set cap_y [expr {$cap_y + 30.0}]
-capacitor $cap_big 13.6 12.8 $cap_x $cap_y NCAS VSS
-set small_x [expr {$rows_x0 + 9.0}]
-set cap_y [expr {$cap_y + 23.0}]
-capacitor $cap_small 4.1 3.3 $small_x $cap_y STARTUP VIN
-capacitor $cap_timer 4.6 3.8 [expr {$small_x + 16.0}] [expr {$cap_y + 6.0}] TIMER VSS
-set cap_y [expr {$cap_y + 12.0}]
-capacitor $cap_small 4.1 3.3 $small_x $cap_y PRECHARGE_B VSS
-capacitor $cap_small 4.1 3.3 [expr {$small_x + 16.0}] [expr {$cap_y + 6.0}] RAMP VIN
+# The decoupling capacitors and the start-up and ramp capacitors sit over the resistors. Their links share
+# the bridges' slots where the nets agree or where the link ends short of the bridge.
+set spine A
+set big_y 16.3
+capacitor $cap_big 13.6 12.8 14.4 $big_y 1 NCAS [slot 0 3] VSS [slot 0 0]
+capacitor $cap_big 13.6 12.8 45.1 $big_y 1 PBIAS [slot 0 2] VIN [slot 1 1]
+capacitor $cap_small 4.1 3.3 66.1 6.8 1 STARTUP [slot 0 4] VIN [slot 0 1]
+capacitor $cap_small 4.1 3.3 66.1 16.0 1 RAMP [slot 1 2] VIN [slot 1 0]
+
+# The timer and precharge capacitors sit above the PMOS rows, clear of every channel.
+set spine B
+set cap_x [expr {$pmos_x0 + 2.0 + 4.6}]
+capacitor $cap_timer 4.6 3.8 $cap_x 33.0 -1 TIMER 32.6 VSS 30.8
+capacitor $cap_small 4.1 3.3 [expr {$cap_x + 12.5}] 35.0 -1 PRECHARGE_B 36.0 VSS 34.4
+set spine A
 
 # RESISTOR ARRAYS
-# Stripes run up from y = 3. Outer stripes are dummies on VSS. Every string leaves at the bottom.
-set stripe_pitch 0.98
-set stripe_bottom 3.0
+# Stripes run up from y = 2.5. The outer stripe of each array is a dummy on VSS. Every string leaves at the bottom.
+set stripe_bottom 2.5
+set ring_y -4.1
 
-proc resistors {length count x0} {
-    set cell [dict get $::resistor_cells $length]
+proc resistors {cell length count x0} {
     set middle [expr {$::stripe_bottom + $length / 2.0 + 0.28}]
     place $cell [expr {$x0 + ($count - 1) / 2.0 * $::stripe_pitch}] $middle
-    return [list [expr {$::stripe_bottom}] [expr {$::stripe_bottom + $length + 0.56}]]
+    return [list $::stripe_bottom [expr {$::stripe_bottom + $length + 0.56}]]
 }
 
 proc stripe {x0 k} {
@@ -259,125 +344,117 @@ proc join_heads {x0 a b y} {
     hwire m1 [expr {[stripe $x0 $a] - 0.23}] [expr {[stripe $x0 $b] + 0.23}] $y 0.3
 }
 
+# Stripes first to last in series, joined at the top and the bottom in turn.
+proc serpentine {x0 first last low high} {
+    for {set k $first} {$k < $last} {incr k} {
+        join_heads $x0 $k [expr {$k + 1}] [expr {($k - $first) % 2 == 0 ? $high : $low}]
+    }
+}
+
 # A string end drops on Metal2 to its own Metal3 line under the arrays.
 proc leave {net x y line_y} {
     via 1 $x $y
     vwire m2 $x $line_y $y
     cut 2 $x $line_y
+    hwire m3 [expr {$x - 0.5}] $x $line_y
     link $net $x $line_y
 }
 
-set ring_y -1.5
+# Stripes under spine A meet the stacks of its shields on the ring, and join them on Metal2 where they are close.
 proc to_ring {x y} {
-    vwire m1 $x $::ring_y $y 0.26
+    via 1 $x $y
+    vwire m2 $x $::ring_y $y
+    via 1 $x $::ring_y 0
+    set index 0
+    foreach net $::spine_nets(A) {
+        set column [expr {$::spine_x0(A) + $index * $::spine_pitch}]
+        incr index
+        if {($net eq "-" || $net eq "VSS") && abs($column - $x) < 0.8} {
+            hwire m2 $x $column $::ring_y 0.5
+        }
+    }
 }
 
-# RM: R1 to R4 on stripes 1 to 4, RSRC at the bottom of stripe 1.
-set rm_x0 1.0
-lassign [resistors 230 6 $rm_x0] rm_low rm_high
-join_heads $rm_x0 1 2 $rm_high
-join_heads $rm_x0 2 3 $rm_low
-join_heads $rm_x0 3 4 $rm_high
+proc dummy {x low high} {
+    to_ring $x $low
+    via 1 $x $high
+    vwire m2 $x $low $high
+}
+
+# RM: R1 to R4 on stripes 1 to 28, RSRC at the bottom of stripe 1.
+lassign [resistors $rm_cell 32.855 30 $rm_x0] rm_low rm_high
+serpentine $rm_x0 1 28 $rm_low $rm_high
 leave RSRC [stripe $rm_x0 1] $rm_low 2.0
-foreach k {0 4 5} {
-    to_ring [stripe $rm_x0 $k] $rm_low
+to_ring [stripe $rm_x0 28] $rm_low
+foreach k {0 29} {
+    dummy [stripe $rm_x0 $k] $rm_low $rm_high
 }
-via 1 [stripe $rm_x0 0] $rm_high
-via 1 [stripe $rm_x0 5] $rm_high
-vwire m2 [stripe $rm_x0 0] $rm_low $rm_high
-vwire m2 [stripe $rm_x0 5] $rm_low $rm_high
-via 1 [stripe $rm_x0 0] $rm_low
-via 1 [stripe $rm_x0 5] $rm_low
 
-# RF: R5 to R12 on stripes 1 to 8 from FLOOR, RR: R13 and R14 on stripes 9 and 10.
-set rf_x0 8.0
-lassign [resistors 255 12 $rf_x0] rf_low rf_high
-foreach {a b} {1 2 3 4 5 6 7 8 9 10} {
-    join_heads $rf_x0 $a $b $rf_high
-}
-foreach {a b} {2 3 4 5 6 7} {
-    join_heads $rf_x0 $a $b $rf_low
-}
+# RF: R5 to R12 on stripes 1 to 56 from FLOOR, RR: R13 and R14 on stripes 57 to 70.
+lassign [resistors $rf_cell 36.43 72 $rf_x0] rf_low rf_high
+serpentine $rf_x0 1 56 $rf_low $rf_high
+serpentine $rf_x0 57 70 $rf_low $rf_high
 leave FLOOR [stripe $rf_x0 1] $rf_low 1.5
-leave NCAS_REPLICA_FLOOR [stripe $rf_x0 9] $rf_low 1.0
-leave NCAS_REPLICA_CUT [stripe $rf_x0 10] $rf_low 0.5
-foreach k {0 8 11} {
-    to_ring [stripe $rf_x0 $k] $rf_low
-}
-foreach k {0 11} {
-    via 1 [stripe $rf_x0 $k] $rf_high
-    via 1 [stripe $rf_x0 $k] $rf_low
-    vwire m2 [stripe $rf_x0 $k] $rf_low $rf_high
+leave NCAS_REPLICA_FLOOR [stripe $rf_x0 57] $rf_low 1.0
+leave NCAS_REPLICA_CUT [stripe $rf_x0 70] $rf_low 0.5
+to_ring [stripe $rf_x0 56] $rf_low
+foreach k {0 71} {
+    dummy [stripe $rf_x0 $k] $rf_low $rf_high
 }
 
 # START-UP KEEPER
-# M32 under M33 in one column, the keeper M34 in a well of its own on KEEP_SRC. All three are turned upright,
-# which puts the source and drain pads on the column at x - 0.1 and the gate bar at x + 0.125 to x + 0.285.
-# VIN and STARTUP leave at the bottom, KEEP_SRC joins at the top, away from the rows.
-set diode_x 22.5
+# Gat.f allows only rectangular gates, so M32, M33 and M34 cannot be folded. They run straight along the bottom
+# under everything else: M34 in its well on KEEP_SRC, the well tap above it, then M32 and M33 end to end. M34 is
+# turned over so that its gate strip faces the ring, and the resistor stubs cross the keeper on Metal2.
+set keeper_x 0.3
+set keeper_y -2.2
+set tap_y [expr {$keeper_y + 1.5}]
+set diode_y 1.2
 set diode [mos_cell nmos 0.15 100]
 set keeper [mos_cell pmos 0.15 250]
-set low_y [expr {$stripe_bottom + 50.4}]
-set high_y [expr {$low_y + 102.5}]
-place $diode $diode_x $low_y 90
-place $diode $diode_x $high_y 90
-
-proc end_pad {x y direction} {
-    # direction 1 is the top end, -1 the bottom end
-    set near [expr {$y + $direction * 0.09}]
-    set far [expr {$y + $direction * 0.75}]
-    rect m1 [expr {$x - 0.25}] $near [expr {$x + 0.05}] $far
-    return [expr {$y + $direction * 0.5}]
+set keeper_mid [expr {$keeper_x + 125.37}]
+place $keeper $keeper_mid $keeper_y 180
+rect nwell [expr {$keeper_mid - 125.99}] [expr {$keeper_y - 0.67}] [expr {$keeper_mid + 125.99}] [expr {$tap_y + 0.84}]
+rect nsd [expr {$keeper_x + 1.0}] [expr {$tap_y - 0.22}] [expr {$keeper_mid + 125.37}] [expr {$tap_y + 0.22}]
+rect nsc [expr {$keeper_x + 1.07}] [expr {$tap_y - 0.15}] [expr {$keeper_mid + 125.3}] [expr {$tap_y + 0.15}]
+hwire m1 [expr {$keeper_x + 1.07}] [expr {$keeper_mid + 125.35}] $tap_y 0.3
+vwire m1 [expr {$keeper_mid + 125.22}] [expr {$keeper_y + 0.02}] $tap_y 0.26
+for {set x [expr {$keeper_x + 20.0}]} {$x < $keeper_mid + 120.0} {set x [expr {$x + 40.0}]} {
+    vwire m1 $x $ring_y [expr {$keeper_y - 0.125}] 0.3
 }
 
-# Gate to drain at the bottom of each diode, and M32 up to M33 on KEEP_DROP.
-foreach y [list $low_y $high_y] {
-    rect m1 [expr {$diode_x - 0.18}] [expr {$y - 50.35}] [expr {$diode_x + 0.285}] [expr {$y - 49.7}]
+# M32 from VIN, then M33, each with its gate on its drain.
+set m32_mid [expr {$keeper_x + 51.37}]
+set m33_mid [expr {$m32_mid + 101.5}]
+place $diode $m32_mid $diode_y
+place $diode $m33_mid $diode_y
+foreach mid [list $m32_mid $m33_mid] {
+    rect m1 [expr {$mid - 50.35}] [expr {$diode_y - 0.18}] [expr {$mid - 49.9}] [expr {$diode_y + 0.285}]
 }
-vwire m1 [expr {$diode_x - 0.1}] [expr {$low_y + 50.09}] [expr {$high_y - 50.09}] 0.16
-
-set keeper_x 27.0
-set keeper_y [expr {$stripe_bottom + 125.4}]
-place $keeper $keeper_x $keeper_y 90
-set tap_x 25.4
-rect nwell 24.6 [expr {$keeper_y - 126.2}] 28.4 [expr {$keeper_y + 126.2}]
-rect nsd [expr {$tap_x - 0.22}] [expr {$keeper_y - 125.0}] [expr {$tap_x + 0.22}] [expr {$keeper_y + 125.0}]
-rect nsc [expr {$tap_x - 0.15}] [expr {$keeper_y - 124.9}] [expr {$tap_x + 0.15}] [expr {$keeper_y + 124.9}]
-vwire m1 $tap_x [expr {$keeper_y - 124.9}] [expr {$keeper_y + 124.9}] 0.3
-
-# KEEP_SRC: top of M33, top of the keeper and its well tap.
-set keep_y [expr {$keeper_y + 126.6}]
-foreach {x y} [list $diode_x [expr {$high_y + 50.09}] $keeper_x [expr {$keeper_y + 125.09}]] {
-    vwire m1 [expr {$x - 0.1}] $y $keep_y 0.16
-}
-hwire m1 [expr {$diode_x - 0.18}] [expr {$keeper_x - 0.02}] $keep_y 0.3
-vwire m1 $tap_x [expr {$keeper_y + 124.9}] $keep_y 0.3
-
-# Keeper gate to VSS at mid length, on Metal2 across the well.
-rect m1 [expr {$keeper_x + 0.125}] [expr {$keeper_y - 0.3}] [expr {$keeper_x + 0.6}] [expr {$keeper_y + 0.3}]
-via 1 [expr {$keeper_x + 0.45}] $keeper_y 0
-hwire m2 [expr {$keeper_x + 0.3}] [spine_x VSS] $keeper_y
-stack [spine_x VSS] $keeper_y 2 4
-dict lappend spine_ys VSS $keeper_y
+rect m1 [expr {$m32_mid + 50.09}] [expr {$diode_y - 0.18}] [expr {$m33_mid - 50.09}] [expr {$diode_y - 0.02}]
+vwire m1 [expr {$m33_mid + 50.22}] $tap_y [expr {$diode_y - 0.02}] 0.26
+set keeper_end [expr {$keeper_mid + 125.99}]
 
 # VIN onto the drain of M32 and STARTUP from the keeper's drain, on lines under the arrays.
-set pad_y [end_pad $diode_x [expr {$low_y - 50.22}] -1]
-via 1 [expr {$diode_x - 0.1}] $pad_y 0
-vwire m2 [expr {$diode_x - 0.1}] 0.0 $pad_y
-cut 2 [expr {$diode_x - 0.1}] 0.0
-link VIN [expr {$diode_x - 0.1}] 0.0
-set pad_y [end_pad $keeper_x [expr {$keeper_y - 125.22}] -1]
-via 1 [expr {$keeper_x - 0.1}] $pad_y 0
-vwire m2 [expr {$keeper_x - 0.1}] -0.5 $pad_y
-cut 2 [expr {$keeper_x - 0.1}] -0.5
-link STARTUP [expr {$keeper_x - 0.1}] -0.5
-set top_y $keep_y
+# Each Via1 sits on a stretch of the drain pad away from the gate strip.
+set drain_x [expr {$m32_mid - 50.22}]
+vwire m1 $drain_x [expr {$diode_y - 0.55}] [expr {$diode_y - 0.02}] 0.3
+via 1 $drain_x [expr {$diode_y - 0.4}]
+vwire m2 $drain_x 0.0 [expr {$diode_y - 0.4}]
+cut 2 $drain_x 0.0
+link VIN $drain_x 0.0
+set drain_x [expr {$keeper_mid - 125.22}]
+vwire m1 $drain_x [expr {$keeper_y + 0.02}] [expr {$keeper_y + 0.45}] 0.26
+via 1 $drain_x [expr {$keeper_y + 0.45}]
+vwire m2 $drain_x [expr {$keeper_y + 0.45}] -0.5
+cut 2 $drain_x -0.5
+link STARTUP $drain_x -0.5
 
 # SUBSTRATE
-# A ring round the block and a strip beside M32 and M33 keep every N+ area within the 20 um of LU.b.
+# A ring round the block keeps every N+ area within the 20 um of LU.b.
 set ring_left -1.5
-set ring_right [expr {$rows_x1 + 1.5}]
-set ring_top [expr {max($top_y + 0.6, $rf_high) + 2.0}]
+set ring_right [expr {max($pmos_x1, $keeper_end) + 1.5}]
+set ring_top [expr {max($rows_top, $pmos_top, $rf_high + 0.5) + 1.0}]
 foreach {x1 y1 x2 y2} [list $ring_left $ring_y $ring_right $ring_y \
                            $ring_left $ring_top $ring_right $ring_top \
                            $ring_left $ring_y $ring_left $ring_top \
@@ -386,41 +463,52 @@ foreach {x1 y1 x2 y2} [list $ring_left $ring_y $ring_right $ring_y \
     rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
     rect psc [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
 }
-set strip_x 20.5
-rect psd [expr {$strip_x - 0.22}] $ring_y [expr {$strip_x + 0.22}] $ring_top
-rect psc [expr {$strip_x - 0.15}] $ring_y [expr {$strip_x + 0.15}] $ring_top
-vwire m1 $strip_x $ring_y $ring_top 0.3
-stack [spine_x VSS] $ring_y 1 4
-dict lappend spine_ys VSS $ring_y
 
 # SPINE COLUMNS
-set spine_top 0
-foreach ys [dict values $spine_ys] {
-    set spine_top [expr {max($spine_top, [tcl::mathfunc::max {*}$ys])}]
+foreach name {A B} {
+    set column [spine_x VSS $name]
+    stack $column $ring_y 1 4
+    mark VSS $ring_y $name
+    metal3 VSS [expr {$column - 0.15}] [expr {$column + 0.15}] $ring_y 0.25
+    set top 0
+    foreach ys [dict values $spine_ys($name)] {
+        set top [expr {max($top, [tcl::mathfunc::max {*}$ys])}]
+    }
+    set index 0
+    foreach net $spine_nets($name) {
+        set x [expr {$spine_x0($name) + $index * $spine_pitch}]
+        incr index
+        if {$net eq "-"} {
+            stack $x $ring_y 1 4
+            vwire m4 $x [expr {$ring_y - 0.15}] [expr {$top + 0.15}]
+            metal3 VSS [expr {$x - 0.15}] [expr {$x + 0.15}] $ring_y 0.25
+            continue
+        }
+        if {![dict exists $spine_ys($name) $net]} {
+            continue
+        }
+        set ys [dict get $spine_ys($name) $net]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+        set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $low + 0.8)}]
+        vwire m4 $x $low $high
+    }
 }
-set index 0
-foreach net $spine_nets {
-    set x [expr {$spine_x0 + $index * $spine_pitch}]
-    incr index
-    if {$net eq "-"} {
-        stack $x $ring_y 1 4
-        vwire m4 $x [expr {$ring_y - 0.15}] [expr {$spine_top + 0.15}]
-        continue
-    }
-    if {![dict exists $spine_ys $net]} {
-        continue
-    }
-    set ys [dict get $spine_ys $net]
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-    set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $low + 0.8)}]
-    vwire m4 $x $low $high
+check_metal3
+
+# PROBED NETS
+# The benches probe these inside the generator, also when a fault is planted in the layout.
+foreach net {NBIAS RSRC STARTUP} {
+    set y [snap [lindex [dict get $spine_ys(A) $net] 0]]
+    set x [snap [spine_x $net A]]
+    box ${x}um ${y}um ${x}um ${y}um
+    label $net c m4
 }
 
 # PORTS
-pin VIN 1 m4 [spine_x VIN] 0.0
+pin VIN 1 m4 [spine_x VIN A] 0.0
 pin VSS 2 m1 [expr {$ring_right - 5.0}] $ring_y
-pin PBIAS 3 m4 [spine_x PBIAS] [lindex [dict get $spine_ys PBIAS] 0]
-pin NCAS 4 m4 [spine_x NCAS] [lindex [dict get $spine_ys NCAS] 0]
+pin PBIAS 3 m4 [spine_x PBIAS A] [lindex [dict get $spine_ys(A) PBIAS] 0]
+pin NCAS 4 m4 [spine_x NCAS A] [lindex [dict get $spine_ys(A) NCAS] 0]
 
 select top cell
 gds write bias_gen.gds

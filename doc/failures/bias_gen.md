@@ -59,3 +59,28 @@ Failures met while bringing up the bias generator. The design notes come from th
 
 - M1 and M2 were drawn as 1 um halves in the order M1 M2 M2 M1. The narrow-width shift of the halves is not shared by M9 (2.5 um), so the NCAS leg ran low and NCAS sat 21 mV under the schematic.
 - M1, M2 and M9 are whole devices side by side in one orientation. The K = 8 pair keeps its common centre, since M4 is built from 2 um units as in the schematic.
+
+## Folded keeper refused by the kit's deck
+
+- To fit the compact floorplan we first folded M32, M33 (0.15 x 100 um) and M34 (0.15 x 250 um) into legs 0.6 um apart under one poly plate each, joined by U-turns of channel.
+- DRC reported Gat.f on all three, because the deck accepts only rectangular gates. LVS also read L = 101.3 um for M32 and M33, since Magic takes the length as gate area over width and counts the U-turn corners.
+- The keeper devices now run straight along the bottom of the block under everything else. Their 251 um sets the width of the box, so the rows were rearranged to make the box low instead (see below).
+
+## First compact cut was slow to start at tt
+
+- The first compact cut kept all five rows on one spine, put the keeper along the bottom and all six capacitors over the resistors, with their links crossing spine A from the left. It passed DRC and LVS at 19,701 um2.
+- On the 10 us ramp, bias_startup gave 12.3 us at tt against 5.2 us before the redraw, while slow (6.5 us) and fast (3.2 us) barely moved. The extracted couplings from the quiet nets to the precharge logic had grown: NCAS to TIMER from 0.18 to 1.08 fF, PREF to RAMP from 0.33 to 0.76 fF, PREF to PRECHARGE_B from 0.05 to 0.42 fF and STARTUP to TIMER from 0.03 to 0.34 fF. We did not find which run carried each of them.
+- The final floorplan puts the PMOS rows on a spine of their own beside the NMOS rows, bridged through the NMOS device bands, and moves the timer and precharge capacitors above the PMOS rows, where the links of their top plates cross no quiet column. There NCAS to TIMER is 0.16 fF and PREF to RAMP 0.10 fF, and the start-up takes 5.5, 7.1 and 3.6 us at tt, slow and fast.
+
+## Small DRC errors of the redraw
+
+- A 0.53 um Metal3 line from the last replica stripe to its nearby column fell under M3.d. Every string end now gets at least 0.5 um of extra Metal3.
+- The keeper's drain pads from the generator are 0.16 um high, too little for a Via1 (V1.c, M1.d), and a full pad next to the gate strip broke M1.b. Each Via1 now sits on a stub of Metal1 drawn away from the gate strip.
+- A thick-oxide well tap beside the keeper left a ThickGateOx sliver under TGO.f, so the tap is a thin-oxide one as in the rows.
+- A resistor stub that lands on the ring 0.2 um from a shield's Metal2 pad broke M2.b. Such stubs are joined to the pad.
+
+## Compact layout slows every run of the whole converter (open)
+
+- Each rhigh resistor of the redraw is seven units in series, so the extracted generator has 98 rhigh units, 1,566 capacitors and 262 nodes, against 14 units, 308 capacitors and 94 nodes before.
+- 20 us of the converter deck at tt took 105.3 s against 73.4 s with the old extraction, and 84.8 s when the rhigh units were swapped for linear resistors in a timing test. Clean-clone CI runs went from 26.6 minutes to 41 and 33.5 minutes.
+- Each resistor as one straight unit along the 251 um keeper would bring the count back to 14 units. It makes the box taller, and the denser wiring's share (about a third of the increase) stays.
