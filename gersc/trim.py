@@ -6,7 +6,7 @@ import sys
 from gersc.measure import MeasureError, burst_window, crossings, load_columns, mean
 
 TARGET = 1.100           # V
-STEP = 0.005             # V per code
+STEP = 0.005             # V per code as designed; the output moves 4.67 mV a code at tt, and the second insertion measures it
 MID_CODE = 8
 CODES = 16
 TOLERANCE = 0.004        # V, verified error that passes without a second insertion
