@@ -161,7 +161,8 @@ the failing case as it was measured on the schematic, and the repair that the de
      - moderate (open: three clean-clone runs of this code took 28.6, 27.4 and 30.1 minutes and 188
        to 211 CPU-minutes, about 105 of them in the trim; with the model benches and the start-up
        row first, three runs took 25.8, 30.3 and 26.6 minutes; the same decks vary by up to 19% in CPU
-       time from run to run, so 30 minutes are not met reliably)
+       time from run to run, so 30 minutes are not met reliably; with the compact bias generator, whose
+       extraction holds 98 rhigh units, the runs of ea22ce4 and 96671e0 took 41 and 33.5 minutes)
      - The trim holds FB at the string's nominal ratio of VOUT while the supply ramps, measures from
        6 us instead of 20 us, and takes both loads of a check supply in one run, with the load
        stepping after the heavy window; its decks use KLU. ``noload`` steps up to 50 ns and the

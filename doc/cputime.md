@@ -1,5 +1,33 @@
 # CPU time of the sign-off
 
+## With the compact bias generator
+
+The redrawn bias generator (11,737 um2 against 34,779 um2) folds each of its 14 rhigh resistors into
+seven units, so its extracted netlist holds 98 rhigh units, 1,566 capacitors and 262 nodes, against
+14 units, 308 capacitors and 94 nodes before. The kit's rhigh is a compact model of its own, and every
+run of the whole converter evaluates each unit at every step. The clean-clone run of `.ci/run` on
+ea22ce4 (SIGNOFF PASS, the same figures as before within 0.05 mV and 0.03 points) took 41 minutes on
+8 cores and 259 CPU-minutes, against 26.6 minutes and 174 CPU-minutes on 92ced57. A second run, on
+96671e0 (the same circuits, layouts and benches), took 33.5 minutes and 215 CPU-minutes (trim 6700 s,
+converter 2380 s), so the same decks again varied by about 20% from run to run.
+
+| Bench | CPU s on 92ced57 | CPU s on ea22ce4 |
+|---|---|---|
+| trim | 5820 | 8338 |
+| model | 277 | 407 |
+| all | 10440 | 15524 |
+
+The other long benches of the ea22ce4 run took 2721 s (converter), 1354 s (startup), 1034 s
+(efficiency_extracted) and 960 s (noload).
+
+We timed 20 us of the converter deck at tt, 3.0 V and 10 uA from that run, with its cells, three
+ways on one core each at the same time: 73.4 s with the old bias generator's extraction, 105.3 s with
+the new one, and 84.8 s with the new one whose rhigh units were swapped for linear resistors of the
+same value (a timing test only). The rhigh units cost about two thirds of the increase and the
+denser wiring's capacitors and nodes the rest. The 30 minutes aimed at are therefore missed by 3.5
+to 11 minutes. Each resistor as one straight unit along the block's 251 um keeper (the box is 256 um wide)
+would bring the count back to 14, at the price of a taller box.
+
 ## With the model benches
 
 The locked limits now list the start-up row first, so its three runs (up to 374 s) start with the
