@@ -202,9 +202,77 @@ foreach spec {{nmos 1 4} {nmos 2.5 4} {nmos 2 4} {nmos 2 1} {nmos 1 1} {nmos 2.5
     mos_cell {*}$spec
 }
 
-# Each schematic resistor is seven units in series.
-set rm_cell [device rhigh w 0.5 l 32.855 nx 30 guard 0 bar 0 vias 0]
-set rf_cell [device rhigh w 0.5 l 36.43 nx 72 guard 0 bar 0 vias 0]
+# RESISTOR ARRAYS
+# Each schematic resistor is one bent rhigh device of seven fingers 0.98 um apart, joined at alternate ends by
+# bends of the same 0.5 um strip, with poly heads only at its two ends. Extraction then gives the converter
+# decks one rhigh device for each resistor, 14 in all, and not one for each finger (98 in the first compact cut).
+# Magic counts 1.48 um of length for each bend, so fingers of 31.59 and 35.16 um extract as 230 and 255 um, the
+# schematic's lengths. Stripes run up from a body at y = 2.78, with the bottom heads' contacts at y = 2.5. The
+# outer stripe of each array is a straight dummy on VSS. Each array is a cell of its own, named after its device,
+# so that tools/resistor_layers.py adds the layers that Magic leaves out.
+set stripe_bottom 2.5
+
+proc stripe {x0 k} {
+    return [expr {$x0 + $k * $::stripe_pitch}]
+}
+
+# A head: 0.43 um of poly beyond the body (side 1 above, -1 below), its contact 0.28 um from the body.
+proc head {x y side} {
+    rect poly [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + $side * 0.43}]
+    set contact_y [expr {$y + $side * 0.28}]
+    rect m1 [expr {$x - 0.23}] [expr {$contact_y - 0.08}] [expr {$x + 0.23}] [expr {$contact_y + 0.08}]
+    pad pc $x $contact_y 0.16
+}
+
+# Stripes 0 to count - 1 from x0, fingers of length body. Each run {first last} is a series of resistors of seven
+# stripes each; within a resistor stripe k bends into k + 1 at the top where k - first is even, else at the bottom.
+# Returns the bottom and top contact lines and the joins between resistors, which the top cell draws on Metal1.
+proc bent_strings {name x0 count body runs} {
+    load $name
+    set y0 [expr {$::stripe_bottom + 0.28}]
+    set y1 [expr {$y0 + $body}]
+    set bends [dict create]
+    set joins {}
+    foreach run $runs {
+        lassign $run first last
+        for {set k $first} {$k < $last} {incr k} {
+            set side [expr {($k - $first) % 2 == 0 ? 1 : -1}]
+            if {($k - $first + 1) % 7 == 0} {
+                lappend joins [list $k $side]
+            } else {
+                dict set bends $k $side
+            }
+        }
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set x [stripe $x0 $k]
+        rect xres [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] $y1
+        set bent {}
+        foreach j [list [expr {$k - 1}] $k] {
+            if {[dict exists $bends $j]} {
+                lappend bent [dict get $bends $j]
+            }
+        }
+        if {[lsearch $bent 1] < 0} {
+            head $x $y1 1
+        }
+        if {[lsearch $bent -1] < 0} {
+            head $x $y0 -1
+        }
+        if {[dict exists $bends $k]} {
+            set right [expr {[stripe $x0 [expr {$k + 1}]] + 0.25}]
+            if {[dict get $bends $k] > 0} {
+                rect xres [expr {$x - 0.25}] $y1 $right [expr {$y1 + 0.5}]
+            } else {
+                rect xres [expr {$x - 0.25}] [expr {$y0 - 0.5}] $right $y0
+            }
+        }
+    }
+    return [list $::stripe_bottom [expr {$y1 + 0.28}] $joins]
+}
+
+lassign [bent_strings rhigh_master $rm_x0 30 31.59 {{1 28}}] rm_low rm_high rm_joins
+lassign [bent_strings rhigh_floor $rf_x0 72 35.16 {{1 56} {57 70}}] rf_low rf_high rf_joins
 set cap_big [device cap_cmim w 26 l 26]
 set cap_timer [device cap_cmim w 8 l 8]
 set cap_small [device cap_cmim w 7 l 7]
@@ -325,29 +393,21 @@ capacitor $cap_timer 4.6 3.8 $cap_x 33.0 -1 TIMER 32.6 VSS 30.8
 capacitor $cap_small 4.1 3.3 [expr {$cap_x + 12.5}] 35.0 -1 PRECHARGE_B 36.0 VSS 34.4
 set spine A
 
-# RESISTOR ARRAYS
-# Stripes run up from y = 2.5. The outer stripe of each array is a dummy on VSS. Every string leaves at the bottom.
-set stripe_bottom 2.5
+# RESISTOR WIRING
+# The two arrays are placed where they were drawn. Neighbouring resistors of a string meet on Metal1 across
+# their heads, and every string leaves at the bottom.
 set ring_y -4.1
-
-proc resistors {cell length count x0} {
-    set middle [expr {$::stripe_bottom + $length / 2.0 + 0.28}]
-    place $cell [expr {$x0 + ($count - 1) / 2.0 * $::stripe_pitch}] $middle
-    return [list $::stripe_bottom [expr {$::stripe_bottom + $length + 0.56}]]
-}
-
-proc stripe {x0 k} {
-    return [expr {$x0 + $k * $::stripe_pitch}]
-}
+place rhigh_master 0 0
+place rhigh_floor 0 0
 
 proc join_heads {x0 a b y} {
     hwire m1 [expr {[stripe $x0 $a] - 0.23}] [expr {[stripe $x0 $b] + 0.23}] $y 0.3
 }
 
-# Stripes first to last in series, joined at the top and the bottom in turn.
-proc serpentine {x0 first last low high} {
-    for {set k $first} {$k < $last} {incr k} {
-        join_heads $x0 $k [expr {$k + 1}] [expr {($k - $first) % 2 == 0 ? $high : $low}]
+proc join_resistors {x0 joins low high} {
+    foreach join $joins {
+        lassign $join k side
+        join_heads $x0 $k [expr {$k + 1}] [expr {$side > 0 ? $high : $low}]
     }
 }
 
@@ -382,8 +442,7 @@ proc dummy {x low high} {
 }
 
 # RM: R1 to R4 on stripes 1 to 28, RSRC at the bottom of stripe 1.
-lassign [resistors $rm_cell 32.855 30 $rm_x0] rm_low rm_high
-serpentine $rm_x0 1 28 $rm_low $rm_high
+join_resistors $rm_x0 $rm_joins $rm_low $rm_high
 leave RSRC [stripe $rm_x0 1] $rm_low 2.0
 to_ring [stripe $rm_x0 28] $rm_low
 foreach k {0 29} {
@@ -391,9 +450,7 @@ foreach k {0 29} {
 }
 
 # RF: R5 to R12 on stripes 1 to 56 from FLOOR, RR: R13 and R14 on stripes 57 to 70.
-lassign [resistors $rf_cell 36.43 72 $rf_x0] rf_low rf_high
-serpentine $rf_x0 1 56 $rf_low $rf_high
-serpentine $rf_x0 57 70 $rf_low $rf_high
+join_resistors $rf_x0 $rf_joins $rf_low $rf_high
 leave FLOOR [stripe $rf_x0 1] $rf_low 1.5
 leave NCAS_REPLICA_FLOOR [stripe $rf_x0 57] $rf_low 1.0
 leave NCAS_REPLICA_CUT [stripe $rf_x0 70] $rf_low 0.5

@@ -43,7 +43,8 @@ next one, with COMP gone before a third edge.
 The request is sampled cleanly, but the row stays at 35.8%. The attempt was not put into the
 product. It changes how the request latch of Gersc architecture (Firing) is clocked, and no reading of that
 change before its design could be arranged in this round, so the gate and its bench wait for that review. The netlist edit and the sampling
-bench are kept on the branch `light`.
+bench were kept on a branch of their own, which was lost with the machine that held it, so neither is
+in the repository; the description above is what is left of them.
 
 ## What is left
 
