@@ -22,9 +22,11 @@ CHECK_LOADS = (10e-6, 1e-6)    # measured in this order in one run, the heavier 
 CHECK_VDD = (2.7, 3.3)
 CHECK_TEMPS = {"tt": (27,), "slow": (0,), "fast": (70,)}
 # Spare time after each window, in call periods of its load and 1 us more: the first try, then the
-# longer one. The light window is one period from the first call after the step, which comes within
-# a period of it.
-SPARES = ((2.0, 1.4), (4.0, 3.2))
+# longer one. The light window is one period from the first call after the step. That call can come
+# 1.45 periods after the step (slow samples 2 and 3 at 2.7 V in the CI run of d0cdf20, when the step
+# follows a burst), and the first try's 1.4 periods then missed the window and the run was repeated.
+# The first try ends early at the burst that closes the light window, so its planned end only bounds it.
+SPARES = ((2.0, 2.0), (4.0, 3.2))
 VREF = 0.6               # V
 HOLD = 4e-6              # s, FB held at the string's nominal ratio of VOUT while the supply ramps and the bias starts
 SETTLE = 6e-6            # s, the hold and the catch-up bursts after it
