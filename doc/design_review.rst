@@ -162,14 +162,18 @@ the failing case as it was measured on the schematic, and the repair that the de
        to 211 CPU-minutes, about 105 of them in the trim; with the model benches and the start-up
        row first, three runs took 25.8, 30.3 and 26.6 minutes; the same decks vary by up to 19% in CPU
        time from run to run, so 30 minutes are not met reliably; with the compact bias generator, whose
-       extraction holds 98 rhigh units, the runs of ea22ce4 and 96671e0 took 41 and 33.5 minutes)
+       extraction held 98 rhigh units, the runs of ea22ce4 and 96671e0 took 41 and 33.5 minutes; with
+       each of its resistors one bent device, 14 in its extraction, a whole converter run takes a
+       quarter less CPU time, and the runs of d0cdf20 and ae7844b took 34.7 and 42.1 minutes with the
+       same figures, the second on a machine that ran the same decks 27% slower)
      - The trim holds FB at the string's nominal ratio of VOUT while the supply ramps, measures from
        6 us instead of 20 us, and takes both loads of a check supply in one run, with the load
        stepping after the heavy window; its decks use KLU. ``noload`` steps up to 50 ns and the
        release bench up to 2 ns. Looser tolerances, a larger TMAX in the converter and trim decks,
        and KLU in the other benches were tried and stop ngspice. Bench elements end each check run
-       at the burst that closes its light-load window. Figures before and after are in CPU time of
-       the sign-off.
+       at the burst that closes its light-load window, and its first try plans enough light-load time
+       that slow samples are not run twice. The bias generator's resistors are bent devices.
+       Figures before and after are in CPU time of the sign-off.
      - ``.ci/run`` prints the CPU time and the longest run of each bench; ``tests/test_trim.py``
        (windows of whole calls on both sides of the load step, the plan of a run, the early end of a
        check run, the longer retry).

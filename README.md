@@ -38,8 +38,8 @@ PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit ea22ce4 (41 minutes on 8
-cores, 259 CPU-minutes of ngspice analysis), whose verdict for the converter is SIGNOFF PASS. In
+The figures below come from `bash .ci/run` on a clean clone of commit ae7844b (42 minutes on 8
+cores, 279 CPU-minutes of ngspice analysis), whose verdict for the converter is SIGNOFF PASS. In
 every converter bench the comparator, the bias generator and the divider are their extracted
 layouts, and the phase generator and power stage are schematics with estimated wire loads, so
 signoff reports the rows as met on the schematic. Corners are typical (tt, 3.0 V, 27 C), slow (ss,
@@ -56,18 +56,18 @@ run's figures at each corner and supply, with the curves and the production trim
 | Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 33.9% | | -6.1 points | missed |
 | Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.66 uA | | 0.34 uA | met |
 | Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 14.9 to 24.7 mV | fast, 3.3 V | 25 mV | met |
-| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 17.9 mV | | 12.1 mV | met |
+| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 18.0 mV | | 12.0 mV | met |
 | Start-up from zero to within 2%, 10 uA | at most 50 us | 20.0 to 27.8 us | slow | 22 us | met |
 | Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 7.1 us | slow, 10 us ramp | 2.9 us | met |
-| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -8.7 to +6.2 mV | slow sample 4 | 11.3 mV | met |
+| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -10.2 to +7.7 mV | slow sample 1 | 9.8 mV | met |
 | Trim insertions, 15 samples | at most 2 | 1 in every sample | | 1 | met |
 | Model against transistors, tt, 3.0 V, 10 uA | within 4 points | -0.17 points | | 3.8 points | met |
 | Model efficiency, 3.0 V, 10 uA (own row) | at least 52% | 52.4% (fast) to 60.4% (slow) | fast | 0.4 points | met |
 | Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 2 | every corner, 2.7 V | 0 | met |
 | Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.14 V | fast | 0.09 V | met |
-| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 105 to 224 ns | slow | 26 ns | met |
+| Comparator release, 5 mV overdrive (own row) | at most 250 ns | 104 to 224 ns | slow | 26 ns | met |
 | FB settling to 95% of a step (own row) | at most 100 ns | 2.1 to 2.2 ns | fast | 98 ns | met |
-| Phase 1 length (own row) | 80 to 150 ns | 87.4 to 140.6 ns | fast | 7.4 ns | met |
+| Phase 1 length (own row) | 80 to 150 ns | 87.0 to 140.3 ns | fast | 7.0 ns | met |
 | Bias loop overshoot on a step (own row) | at most 10% | under 0.006% | | | met |
 
 The four planted faults are caught. The drawn blocks' own configurations pass (comparator, bias
@@ -84,7 +84,7 @@ The light-load row, a stretch row, stays at 33.9%. A clock that reaches the requ
 COMP or the request is high took it to 35.8% at tt, 2.7 V and 1 uA and the idle current to 0.56 uA,
 with the request still taken cleanly on an edge, but it changes the latch of the plan and was not put
 into the product without a reading of that change (`doc/failures/light_load.md`). The waveform below
-is the typical converter run of the ea22ce4 run (extracted core, tt, 3.0 V, 10 uA, code 8).
+is the typical converter run of the ae7844b run (extracted core, tt, 3.0 V, 10 uA, code 8).
 
 ![VOUT, COMP and G2 at the typical corner](doc/converter_tt_3v0_10ua.png)
 
@@ -105,9 +105,10 @@ corner (`doc/model_efficiency.png`).
 | model | 60.4% | 57.5% | 52.4% |
 | transistors | 60.2% | 57.7% | 52.9% |
 
-Both lines come from the clean-clone CI run of ea22ce4 (`model_blocks` and `efficiency_extracted`),
-whose model bench gave a difference of -0.17 points at tt. The run of be98c2d, before the bias
-generator was redrawn, gave the same figures to the digits shown. At 2.7 and 3.3 V the model's curves are
+Both lines come from the clean-clone CI run of ae7844b (`model_blocks` and `efficiency_extracted`),
+whose model bench gave a difference of -0.17 points at tt. The runs of be98c2d, before the bias
+generator was redrawn, and of ea22ce4, with its first compact cut, gave the same figures to the digits
+shown. At 2.7 and 3.3 V the model's curves are
 compared with the converter runs of be98c2d in `doc/model.md`.
 
 The comparator's noise is an estimate. ngspice has no periodic noise analysis and its devices are
@@ -127,7 +128,7 @@ all three extracted.
 
 | Block | Area | Matching |
 |---|---|---|
-| bias generator | 11,737 um2 | K = 8 pair in units around M3, mirror devices side by side, resistor strings as serpentines of equal units with a dummy at both ends |
+| bias generator | 11,737 um2 | K = 8 pair in units around M3, mirror devices side by side, each resistor one bent rhigh device of seven equal fingers, a dummy at both ends of each array |
 | divider | 10,967 um2 | equal units in string order with a dummy at both ends |
 | comparator | 2,404 um2 | input pair common-centroid with dummies, mirror and cascodes interdigitated |
 
@@ -160,8 +161,11 @@ every corner and supply, outside CI, and draws `doc/model_efficiency.png`. `make
 the production trim on 30 mismatch samples at tt and 20 each at slow and fast with a seed of its own,
 outside CI (about an hour on 8 cores), and writes every sample to `doc/trim_sweep.md`. With the model
 benches, clean-clone runs of `.ci/run` took 25.8, 30.3 and 26.6 minutes on 8 cores. With the compact
-bias generator, whose extraction holds 98 rhigh units, the runs of ea22ce4 and 96671e0 took 41 and
-33.5 minutes (259 and 215 CPU-minutes), so the aim of 30 minutes is missed (`doc/cputime.md`).
+bias generator's first cut, whose extraction held 98 rhigh units, the runs of ea22ce4 and 96671e0
+took 41 and 33.5 minutes (259 and 215 CPU-minutes). With each of its resistors one bent device, a whole
+converter run takes a quarter less CPU time, and the runs of d0cdf20 and ae7844b took 34.7 and 42.1
+minutes (220 and 279 CPU-minutes) with the same figures in every row, the second on a machine that
+ran the same decks 27% slower. The aim of 30 minutes is missed on this machine (`doc/cputime.md`).
 
 ## Tools
 

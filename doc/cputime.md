@@ -1,9 +1,56 @@
 # CPU time of the sign-off
 
-## With the compact bias generator
+## With the bent resistors
 
-The redrawn bias generator (11,737 um2 against 34,779 um2) folds each of its 14 rhigh resistors into
-seven units, so its extracted netlist holds 98 rhigh units, 1,566 capacitors and 262 nodes, against
+The bias generator's resistors are now one bent rhigh device each (Bias generator failures, "Compact
+layout slowed every run of the whole converter"), so its extraction holds 18 rhigh devices, 429
+capacitors and 53 nodes against 102, 1,566 and 221 in the first compact cut (14 resistors and four
+dummies against 98 units and four dummies; both counted the same way from `signoff extract`).
+
+Timing tests on this session's machine, both netlists side by side on one core each, with the other
+cells of the sign-off's netlist, converter deck at tt, 3.0 V and 10 uA:
+
+| Run | Folded units | Bent devices |
+|---|---|---|
+| first 20 us | 171.7 s | 121.3 s |
+| whole deck (54.4 us) | 486.4 s | 369.1 s |
+
+Clean-clone runs of `.ci/run` on this session's machine:
+
+| Commit | Minutes | CPU-minutes | Trim CPU s | Converter CPU s | Verdict of the converter |
+|---|---|---|---|---|---|
+| d0cdf20 (bent resistors) | 34.7 | 220 | 7040 | 2255 | PASS |
+| ae7844b (and the trim's light spare) | 42.1 | 279 | 8825 | 2943 | PASS |
+
+Both runs gave the same figure in every row. The run of ae7844b did the same work with two trim runs
+fewer (58 against 60), yet took 27% more CPU time (16,755 s against 13,214 s; the converter's eight
+decks 2943 s against 2255 s), and every core was busy until minute 33 of its sign-off. The spread of
+this machine's speed from run to run therefore decides whether a run ends inside 30 minutes: at the
+speed of the d0cdf20 run, the work of ae7844b is about 12,850 s of CPU, 1,610 s of spec runs on 8
+cores if they were packed without a tail, then 187 s of faults and about a minute of building and of
+the three block configurations: about 31 minutes by this estimate, which no run has confirmed. At the
+speed of the ae7844b run it took 42. The 30 minutes are not met on this machine.
+
+The converter bench took 2255 s in the run of d0cdf20 against 2380 s in the run of 96671e0 with the
+folded units, not the quarter less that the timing tests give, so this machine ran about a quarter
+slower than the one of the earlier runs. Its speed also moved within the session: slow trim sample 1
+took 428 s of CPU in the CI run of d0cdf20 and 569 s in `signoff sim` of the trim at slow an hour
+later, with seven runs on the machine in both.
+
+In the run of d0cdf20 every core was busy until minute 25 of the sign-off. The spec runs ended at
+1845 s, with the last trim sample (started at 1360 s) and the model bench (started at 1418 s)
+running alone for the last five minutes, and the four faults took 187 s more, bounded by the model
+fault's three block-deck runs at two cores. Slow samples 2 and 3 ran their 2.7 V check twice (652 and
+658 s of CPU against 428 to 448 s for the other slow samples): the first call after the load step
+came 1.45 call periods after it, and the first try planned for 1.4. Commit ae7844b gives the first
+try 2.0 periods, which costs nothing while its early end stops the run at the burst that closes the
+window. `signoff sim` of the trim at slow on ae7844b gave the same five errors (-10.226 to +4.781 mV)
+in four runs a sample.
+
+## With the compact bias generator's first cut
+
+The first cut of the redrawn bias generator (11,737 um2 against 34,779 um2) folded each of its 14
+rhigh resistors into seven units, so its extracted netlist held 98 rhigh units, 1,566 capacitors and 262 nodes, against
 14 units, 308 capacitors and 94 nodes before. The kit's rhigh is a compact model of its own, and every
 run of the whole converter evaluates each unit at every step. The clean-clone run of `.ci/run` on
 ea22ce4 (SIGNOFF PASS, the same figures as before within 0.05 mV and 0.03 points) took 41 minutes on

@@ -45,8 +45,9 @@ netlists that `make netlist` writes.
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit ea22ce4 (`bash .ci/run`, SIGNOFF
-PASS), unless its row names another run. In those runs the comparator, bias generator and divider
+Every figure below comes from the clean-clone CI run of commit ae7844b (`bash .ci/run`, SIGNOFF
+PASS), unless its row names another run. The run of d0cdf20, with the same circuits and layouts, gave
+the same figures. In those runs the comparator, bias generator and divider
 are their extracted layouts and the phase generator and power stage are schematics with estimated
 wire loads, which this page calls "extracted core". The three columns are the slow (ss, 0 C, rhigh
 and MIM worst case), typical (tt, 27 C) and fast (ff, 70 C, best case) corners, and the supply is the
@@ -54,27 +55,27 @@ one the row names. Code 8 and the 1 nF load capacitor apply throughout.
 
 | Parameter | Conditions | Slow | Typ | Fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Mean output | 10 uA, 2.7 V | 1.1011 | 1.1009 | 1.0999 | V | extracted core |
-| Mean output | 10 uA, 3.0 V | 1.1023 | 1.1020 | 1.1008 | V | extracted core |
+| Mean output | 10 uA, 2.7 V | 1.1011 | 1.1010 | 1.0999 | V | extracted core |
+| Mean output | 10 uA, 3.0 V | 1.1023 | 1.1020 | 1.1007 | V | extracted core |
 | Mean output | 10 uA, 3.3 V | 1.1037 | 1.1046 | 1.1030 | V | extracted core |
 | Mean output | 1 uA, 2.7 V | | 1.1054 | | V | extracted core |
-| Error after production trim | 2.7 to 3.3 V, 1 to 10 uA, 5 samples a corner | -8.7 to +5.6 | -4.4 to +6.1 | -7.5 to +6.2 | mV | extracted core |
-| Efficiency | 10 uA, 2.7 V | 65.9 | 62.6 | 56.6 | % | extracted core |
+| Error after production trim | 2.7 to 3.3 V, 1 to 10 uA, 5 samples a corner | -10.2 to +4.8 | -5.2 to +7.7 | -5.9 to +7.3 | mV | extracted core |
+| Efficiency | 10 uA, 2.7 V | 65.9 | 62.5 | 56.3 | % | extracted core |
 | Efficiency | 10 uA, 3.0 V | 60.2 | 57.7 | 52.9 | % | extracted core |
 | Efficiency | 10 uA, 3.3 V | 55.6 | 53.5 | 49.2 | % | extracted core |
 | Efficiency | 1 uA, 2.7 V | | 33.9 | | % | extracted core |
 | Efficiency, model | 10 uA, 3.0 V | 60.4 | 57.5 | 52.4 | % | model |
-| Ripple, peak to peak | 10 uA, 2.7 V | 16.2 | 15.8 | 14.9 | mV | extracted core |
-| Ripple, peak to peak | 10 uA, 3.0 V | 24.2 | 17.9 | 18.9 | mV | extracted core |
+| Ripple, peak to peak | 10 uA, 2.7 V | 16.2 | 15.6 | 14.9 | mV | extracted core |
+| Ripple, peak to peak | 10 uA, 3.0 V | 24.2 | 18.0 | 19.0 | mV | extracted core |
 | Ripple, peak to peak | 10 uA, 3.3 V | 23.1 | 23.7 | 24.7 | mV | extracted core |
 | Ripple, peak to peak | 1 uA, 2.7 V | | 9.9 | | mV | extracted core |
 | Bursts per call, most | 10 uA, 2.7 V | 2 | 2 | 2 | | extracted core |
 | Bursts per call, most | 10 uA, 3.3 V | 1 | 1 | 1 | | extracted core |
 | Start-up from zero to within 2% | 10 uA, corner supply | 27.8 | 23.2 | 20.0 | us | extracted core |
-| Bias start-up, 10 us VIN ramp | corner supply | 7.1 | 5.5 | 3.6 | us | extracted core |
+| Bias start-up, 10 us VIN ramp | corner supply | 7.1 | 5.5 | 3.5 | us | extracted core |
 | Bottom plate of CFLY, lowest in start-up | 10 uA, corner supply | -0.14 | -0.17 | -0.21 | V | extracted core |
-| Comparator release, 5 mV overdrive | corner supply | 224 | 160 | 105 | ns | extracted comparator |
-| Phase 1 length | corner supply | 140.6 | 123.0 | 87.4 | ns | schematic |
+| Comparator release, 5 mV overdrive | corner supply | 224 | 159 | 104 | ns | extracted comparator |
+| Phase 1 length | corner supply | 140.3 | 122.6 | 87.0 | ns | schematic |
 | Dead time, entering and leaving phase 1 | corner supply | 7.8, 8.1 | 7.2, 7.5 | 7.2, 7.6 | ns | schematic |
 
 The corner supply is 2.7 V at slow, 3.0 V at tt and 3.3 V at fast. The model row is the model of
@@ -92,11 +93,12 @@ the model bench of that run put the model 0.17 points below the transistors.
 
 Efficiency against load at the three supplies and corners, from the model with its parameters measured
 by `make model-curves` on commit ea22ce4, with the converter runs of the CI run of ea22ce4 as circles
-(extracted core):
+(extracted core). That commit had the bias generator's first compact cut, whose converter runs differ
+from those of ae7844b by at most 0.3 points (fast, 2.7 V: 56.6% against 56.3%):
 
 ![Efficiency against load](model_efficiency.png)
 
-The output in regulation at tt, 3.0 V and 10 uA, converter bench of the CI run of ea22ce4:
+The output in regulation at tt, 3.0 V and 10 uA, converter bench of the CI run of ae7844b:
 
 ![VOUT, COMP and G2 in regulation](converter_tt_3v0_10ua.png)
 
@@ -179,14 +181,14 @@ core, code 8):
 
 | Corner | Supply | Input current | Run |
 |---|---|---|---|
-| typical, 27 C | 3.3 V | 0.66 uA | CI run of ea22ce4 |
+| typical, 27 C | 3.3 V | 0.66 uA | CI run of ae7844b |
 | slow, 0 C | 2.7 V | 0.44 uA | `signoff sim` on commit b21bda6 |
 | fast, 70 C | 3.3 V | 1.11 uA | `signoff sim` on commit b21bda6 |
 | slow, 0 C | 3.3 V | no figure, ngspice stopped at 23.6 us (timestep too small at CLK) | `signoff sim` on commit b21bda6 |
 
 The specification holds the idle current to 1.0 uA at the typical corner. At the fast corner and
 70 C the macro idles at 1.11 uA, above that limit. Commit b21bda6 has the same circuits and layouts
-as ea22ce4.
+as ea22ce4, with the bias generator's first compact cut; at typical both cuts idle at 0.66 uA.
 
 ## Not characterised
 

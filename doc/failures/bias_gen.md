@@ -79,8 +79,10 @@ Failures met while bringing up the bias generator. The design notes come from th
 - A thick-oxide well tap beside the keeper left a ThickGateOx sliver under TGO.f, so the tap is a thin-oxide one as in the rows.
 - A resistor stub that lands on the ring 0.2 um from a shield's Metal2 pad broke M2.b. Such stubs are joined to the pad.
 
-## Compact layout slows every run of the whole converter (open)
+## Compact layout slowed every run of the whole converter
 
-- Each rhigh resistor of the redraw is seven units in series, so the extracted generator has 98 rhigh units, 1,566 capacitors and 262 nodes, against 14 units, 308 capacitors and 94 nodes before.
+- Each rhigh resistor of the first compact cut was seven units in series, joined on Metal1, so the extracted generator had 102 rhigh devices (98 and four dummies), 1,566 capacitors and 221 nodes, against 14 units, 308 capacitors and 94 nodes before the redraw.
 - 20 us of the converter deck at tt took 105.3 s against 73.4 s with the old extraction, and 84.8 s when the rhigh units were swapped for linear resistors in a timing test. Clean-clone CI runs went from 26.6 minutes to 41 and 33.5 minutes.
-- Each resistor as one straight unit along the 251 um keeper would bring the count back to 14 units. It makes the box taller, and the denser wiring's share (about a third of the increase) stays.
+- Each resistor is now one bent device: its seven fingers are joined at alternate ends by bends of the same 0.5 um rhigh strip, with poly heads only at its two ends. The fingers stay where they were, so the box is still 11,737 um2. The extraction holds 18 rhigh devices (14 and four dummies), 429 capacitors and 53 nodes (both cuts counted the same way, from `signoff extract`), and `signoff/bias_gen.toml` passes DRC, LVS and its rows.
+- The same 20 us of the converter deck at tt, 3.0 V and 10 uA, with the other cells of the sign-off's netlist, run side by side on one core each on this session's machine: 171.7 s with the folded units, 121.3 s with the bent devices. That machine ran the folded cut 1.6 times slower than the one of the first timing test, so only the ratio of the two compares.
+- Magic counts 1.48 um of length for each bend, so fingers of 31.59 and 35.16 um extract as 230.01 and 255.00 um, the schematic's lengths. The kit's rhigh model gives a bend of this geometry 0.98 um (2 weff / kappa plus the 0.48 um gap), so by the kit's own formula the drawn resistors are 1.3% below the extracted value: 735.3 against 745.1 kohm for R1 at typical, against 747.0 kohm for the seven units of the first cut. The rhigh corners span -25% to +25%, so this is inside what the sign-off already covers, and it is the extracted value that the sign-off simulates.
