@@ -207,7 +207,7 @@ foreach spec {{nmos 1 4} {nmos 2.5 4} {nmos 2 4} {nmos 2 1} {nmos 1 1} {nmos 2.5
 # bends of the same 0.5 um strip, with poly heads only at its two ends. Extraction then gives the converter
 # decks one rhigh device for each resistor, 14 in all, and not one for each finger (98 in the first compact cut).
 # Magic counts 1.48 um of length for each bend, so fingers of 31.59 and 35.16 um extract as 230 and 255 um, the
-# schematic's lengths. Stripes run up from a body at y = 2.78, with the bottom heads' contacts at y = 2.5. The
+# schematic's lengths. The kit's rhigh model gives such a bend 0.98 um, which puts the drawn value 1.3% lower. Stripes run up from a body at y = 2.78, with the bottom heads' contacts at y = 2.5. The
 # outer stripe of each array is a straight dummy on VSS. Each array is a cell of its own, named after its device,
 # so that tools/resistor_layers.py adds the layers that Magic leaves out.
 set stripe_bottom 2.5
