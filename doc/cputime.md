@@ -15,6 +15,11 @@ cells of the sign-off's netlist, converter deck at tt, 3.0 V and 10 uA:
 | first 20 us | 171.7 s | 121.3 s |
 | whole deck (54.4 us) | 486.4 s | 369.1 s |
 
+The same 20 us with the divider's 40 string units and four dummies swapped for linear resistors of the
+same value (a timing test only) took 176.4 s against 120.5 s as extracted, run side by side, so the
+divider's rhigh devices are not the next lever the way the bias generator's were; the cause of the
+slower run was not looked into.
+
 Clean-clone runs of `.ci/run` on this session's machine:
 
 | Commit | Minutes | CPU-minutes | Trim CPU s | Converter CPU s | Verdict of the converter |
