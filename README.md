@@ -68,7 +68,7 @@ run's figures at each corner and supply, with the curves and the production trim
 | Comparator release, 5 mV overdrive (own row) | at most 250 ns | 104 to 224 ns | slow | 26 ns | met |
 | FB settling to 95% of a step (own row) | at most 100 ns | 2.1 to 2.2 ns | fast | 98 ns | met |
 | Phase 1 length (own row) | 80 to 150 ns | 87.0 to 140.3 ns | fast | 7.0 ns | met |
-| Bias loop overshoot on a step (own row) | at most 10% | under 0.006% | | | met |
+| Bias loop overshoot on a step (own row) | at most 10% | under 0.007% | | | met |
 
 The four planted faults are caught. The drawn blocks' own configurations pass (comparator, bias
 generator and divider, zero DRC errors, LVS match, rows on their extracted netlists). The efficiency

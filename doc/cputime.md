@@ -40,7 +40,7 @@ The converter bench took 2255 s in the run of d0cdf20 against 2380 s in the run 
 folded units, not the quarter less that the timing tests give, so this machine ran about a quarter
 slower than the one of the earlier runs. Its speed also moved within the session: slow trim sample 1
 took 428 s of CPU in the CI run of d0cdf20 and 569 s in `signoff sim` of the trim at slow an hour
-later, with seven runs on the machine in both.
+later, with eight runs on the machine in the first and seven in the second.
 
 In the run of d0cdf20 every core was busy until minute 25 of the sign-off. The spec runs ended at
 1845 s, with the last trim sample (started at 1360 s) and the model bench (started at 1418 s)
