@@ -401,6 +401,75 @@ The reviewer found holding: 1 pF on SNK does stop its swing (9 mV in the convert
 replica would be needed for it and is workable, the decoupling belongs to VSS because the sinks are
 NMOS, and a trip across rhigh does free the length of VIN and the MOS thresholds.
 
+Review of the gated request clock
+---------------------------------
+
+The two clock buffers of the phase generator switched on every clock edge whether a burst was
+called or not, about 86 nA at tt and 3.0 V. The change gates them with an enable ENB = NOR(COMP, M):
+CLKB becomes NOR(CLK, ENB) with the ENB PMOS on the VIN side, so between calls CLKB is held low,
+CLKI high, the latch holds M at zero and CLK toggles no charge from VIN. When COMP rises the latch
+opens at once if CLK is low, or at the next falling edge. M in the enable keeps the latch open after
+COMP falls until M has followed it. The plan as read also took the raw CLK into the NAND that starts
+phase 1. Before it was designed, the change was read against the specification and the plan by a
+reviewer who had no part in it, with block decks of the reviewer's own (phase generator, bias
+generator, comparator load and power stage, and the whole converter at tt) on the present and the
+gated netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Phase 1 grows by 2.2 to 3.1 ns: 122.60 to 125.69 ns at tt, 140.25 to 142.49 ns at slow,
+       87.02 to 90.07 ns at fast (phases bench, first burst). The margin at slow to 150 ns falls from
+       9.8 to 7.5 ns, and the open crossing of the timer grows.
+     - minor
+     - The reviewer's first fix, the enable driven from a minimum inverter on MB to spare M its load,
+       gave 125.83 ns at tt and was not kept. The NAND's third input was the cause: without the raw
+       CLK in the NAND, phase 1 is 122.69 ns at tt. The raw CLK was dropped. CLKI can rise without a
+       clock edge only when the enable closes, and ENB rises only after M has fallen, so that rise
+       always meets M low. CLK also keeps its one gate pair.
+     - ``phases`` at every corner, ``request_sampling`` (``request_edge_delay``: every burst within
+       20 ns of a rising clock edge).
+   * - G2
+     - The charge drawn at the two COMP edges of a call doubles, 0.052 to 0.104 pC at tt and 0.064 to
+       0.124 pC at fast, because each edge now opens or closes the clock buffers. Per call this passes
+       the plan's 0.1 pC line for crowbar in the comparator output and latch input.
+     - minor
+     - No circuit change. The enable's switching is its own budget line, about 0.05 pC a call at tt
+       against 86 nA saved between calls (0.76 nA left at tt). The model counts it in the charge of
+       a call (``q_latch`` of the stage deck, taken across both COMP edges). As built, 0.110 pC at tt.
+     - ``phases`` (``q_comp_pc``, ``iq_na``), ``model_agreement``.
+   * - G3
+     - On a supply ramp from zero with COMP high, phase 1 is runt-short while the bias settles: 227.6,
+       2.65, 15.4, 35.1, 55.0 and 72.7 ns at the first edges at slow, 37.7 and 3.5 ns at fast. The
+       present latch gives the same numbers, so the timer causes it, not the gate.
+     - minor (not caused by the change)
+     - Open. The timer's start-up is written down in the phase generator's failure notes. The dead
+       times of the first bursts of the start-up bench are not measured by any row yet.
+     - ``startup`` (``cb_floor``) bounds the bottom plate during those bursts.
+
+The reviewer found holding, each in a deck of its own at tt: a request is taken on the same edge if
+COMP starts rising at least 1.16 ns before the CLK source's edge (0.42 ns for the present latch), and
+one that comes later waits one clock period, with no runt and no late start at the boundary. COMP
+falling near a rising edge, and near the falling edge with the timer's reset, behaves as in the present
+latch. The phase sequence rows pass at every corner, with the drive charge of a burst unchanged. In
+the whole converter at tt and 10 uA there are at most 2 bursts a call at 2.7 V and 1 at 3.3 V, and no
+burst outside a call. With COMP low on a supply ramp the latch stays empty. Not run by the reviewer:
+the start-up bench with the gate, bursts per call at slow and fast, the sampling sweeps at slow and
+fast, mismatch and the crossings. The sign-off runs the first three.
+
+The gate is guarded by the ``request_sampling`` bench: eight calls of 0.9 us with COMP rising from
+20 ns before to 2 ns after a rising clock edge, at every corner. Its rows hold every call to at least
+one burst and at most two, no burst outside a call, every burst within 20 ns of a rising clock edge,
+and phase 1 at least 80 ns. The planted fault ``enable_ignores_comp`` (the enable takes M on both
+inputs) loses every call.
+
 Logic
 -----
 

@@ -1,4 +1,5 @@
 """Block simulations that give the loss model its parameters, and the model against the whole converter."""
+import concurrent.futures
 import dataclasses
 import json
 import math
@@ -298,22 +299,28 @@ def need(values, names, deck):
 # RUNS
 
 class Runner:
-    """Writes each deck with the sign-off's header and netlist, runs it and reads its figures."""
+    """Writes each deck with the sign-off's header and netlist into a folder of its own, runs it and
+    reads its figures. Decks that need nothing from each other run side by side."""
 
     def __init__(self, folder, header, netlist, vdd, ngspice="ngspice"):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
         self.ngspice = ngspice
 
+    def folder_of(self, name):
+        return os.path.join(self.folder, name)
+
     def run(self, name, body, title, allowed=()):
         """Runs one deck and returns the figures that its log printed."""
         deck = HEAD.format(title=title, header=self.header, netlist=self.netlist) + body
-        with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
+        folder = self.folder_of(name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(deck)
-        result = subprocess.run([self.ngspice, "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True)
+        result = subprocess.run([self.ngspice, "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
         if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
-        path = os.path.join(self.folder, f"{name}.log")
+            raise MeasureError(f"ngspice failed on {name}.sp, see {name}/{name}.log")
+        path = os.path.join(folder, f"{name}.log")
         check_log(path, allowed)
         with open(path, errors="replace") as handle:
             return figures(handle.read())
@@ -360,8 +367,9 @@ def divider(runner):
     return [values[f"ratio_{code}"] for code in range(16)], VOUT_HOLD / values["i_string"]
 
 
-def comparator(runner, ratio):
-    """Offset and trip edge on the slowest droop, quiescent currents, charge of a call, release times."""
+def comparator(runner, ratio, pool):
+    """Offset and trip edge on the slowest droop, quiescent currents, charge of a call, release times.
+    The steps and the noise deck both start from the trip that the slow droop finds, and run together."""
     pbias = runner.vdd - 0.72
     above, below = 5e-3, -6e-3
     guess = VREF / ratio
@@ -397,14 +405,7 @@ def comparator(runner, ratio):
             + STEPS.format(vdd=runner.vdd, stop=stop, high_from=6.5e-6, high_to=7.9e-6, droop=droop_start,
                            window_from=3.9e-6, window_to=10.9e-6, releases=releases))
     names = ["i_high", "t_trip", "q_window"] + [f"release_{index}" for index in range(len(steps))]
-    fast = need(runner.run("model_comparator_steps", body, "Gersc model: comparator trips and releases"),
-                names, "model_comparator_steps")
-    first_release = fast["release_0"] + steps[0][0] + 1e-9
-    if not droop_start < fast["t_trip"] < steps[0][0] < first_release < 10.9e-6:
-        raise MeasureError("model_comparator_steps: the trip or the first release fell outside its window")
-    quiet = (slow["i_low"] * (fast["t_trip"] - 3.9e-6) + fast["i_high"] * (first_release - fast["t_trip"])
-             + slow["i_low"] * (10.9e-6 - first_release))
-    release = sorted((overdrive, fast[f"release_{index}"]) for index, (_, overdrive) in enumerate(steps))
+    steps_run = pool.submit(runner.run, "model_comparator_steps", body, "Gersc model: comparator trips and releases")
 
     # Noise at the DC trip
     source = SERVO.format(trip=trip, decision=runner.vdd - DECISION_BELOW_VIN)
@@ -414,6 +415,14 @@ def comparator(runner, ratio):
     noise = need(runner.run("model_comparator_noise", body, "Gersc model: comparator noise at its trip"),
                  ["vout_dc_trip", "y_op", "i_bias_op", "gain", "noise", "noise_fast"], "model_comparator_noise")
     trip_state(noise, runner.vdd, slow["i_bias"])
+
+    fast = need(steps_run.result(), names, "model_comparator_steps")
+    first_release = fast["release_0"] + steps[0][0] + 1e-9
+    if not droop_start < fast["t_trip"] < steps[0][0] < first_release < 10.9e-6:
+        raise MeasureError("model_comparator_steps: the trip or the first release fell outside its window")
+    quiet = (slow["i_low"] * (fast["t_trip"] - 3.9e-6) + fast["i_high"] * (first_release - fast["t_trip"])
+             + slow["i_low"] * (10.9e-6 - first_release))
+    release = sorted((overdrive, fast[f"release_{index}"]) for index, (_, overdrive) in enumerate(steps))
     return {
         "offset": slow["offset"],
         "i_bias": slow["i_bias"],
@@ -439,12 +448,13 @@ def trip_state(values, vdd, i_bias):
                            f"against {1e9 * i_bias:.1f} nA in the transient run")
 
 
-def parameters(runner):
+def parameters(runner, pool):
     """Every block figure of the model at this corner."""
+    charges_run = pool.submit(stage, runner)
+    capacitances_run = pool.submit(plates, runner)
     ratios, r_string = divider(runner)
-    found = comparator(runner, ratios[8])
-    charges = stage(runner)
-    capacitances = plates(runner)
+    found = comparator(runner, ratios[8], pool)
+    charges, capacitances = charges_run.result(), capacitances_run.result()
     vin = runner.vdd
     swing = vin - 2 * VOUT_HOLD
     settling = ((charges["q_out"] - capacitances["c_top"] * (vin - VOUT_HOLD)
@@ -467,7 +477,7 @@ def converter(runner, root):
         lines = handle.read().splitlines()
     body = "\n".join(line.replace("$ROOT", root) for line in lines[1:]) + "\n"
     runner.run("model_converter", body, "Gersc model: whole converter at 10 uA")
-    return post.converter(runner.folder)
+    return post.converter(runner.folder_of("model_converter"))
 
 
 # REPORT
@@ -523,10 +533,12 @@ def main(argv):
         return 2
     runner = Runner(folder, header, netlist, vdd)
     try:
-        found, measured = parameters(runner)
-        lines = report(found, measured)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            transistors_run = pool.submit(converter, runner, os.getcwd()) if whole else None
+            found, measured = parameters(runner, pool)
+            lines = report(found, measured)
+            transistors = transistors_run.result() if whole else None
         if whole:
-            transistors = converter(runner, os.getcwd())
             lines.update({
                 "eff_transistor_pct": transistors["eff_pct"],
                 "eff_delta_pts": lines["eff_model_pct"] - transistors["eff_pct"],

@@ -16,9 +16,10 @@ def run_folders(root):
 
 
 def folder_time(folder):
-    """Seconds of analysis over every ngspice log in a run folder, and how many analyses printed one."""
+    """Seconds of analysis over every ngspice log in a run folder and the folders of its own runs, and how
+    many analyses printed one."""
     seconds = []
-    for log in sorted(folder.glob("*.log")):
+    for log in sorted(folder.rglob("*.log")):
         seconds += [float(value) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
     return sum(seconds), len(seconds)
 
@@ -38,8 +39,8 @@ def silent_runs(root):
 
 
 def folder_span(folder):
-    """Seconds from the first file written in a run folder to the last."""
-    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    """Seconds from the first file written in a run folder, or in the folders of its own runs, to the last."""
+    stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
     return max(stamps) - min(stamps) if stamps else 0.0
 
 

@@ -133,6 +133,53 @@ def bursts_per_call(time, comp, g2, threshold, grace=50e-9):
     return counts
 
 
+def request_sampling(time, clk, comp, g2, g1b, threshold, grace=50e-9):
+    """Calls that fired no burst, bursts outside every call (COMP rising to COMP falling plus grace), the
+    longest delay from the last rising clock edge to a burst's G2, and the shortest phase 1 (G1B low).
+    A run without bursts has no delay and no phase 1, which are then None."""
+    rises = crossings(time, comp, threshold, 1)
+    falls = crossings(time, comp, threshold, -1)
+    bursts = crossings(time, g2, threshold, 1)
+    edges = crossings(time, clk, threshold, 1)
+    if rises.size == 0:
+        raise MeasureError("COMP never rose in the run")
+
+    calls = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size == 0:
+            raise MeasureError(f"COMP rose at {rise:.4e} s and never fell")
+        calls.append((rise, after[0] + grace))
+    counts = [int(np.count_nonzero((bursts > start) & (bursts <= stop))) for start, stop in calls]
+    inside = np.zeros(bursts.size, dtype=bool)
+    for start, stop in calls:
+        inside |= (bursts > start) & (bursts <= stop)
+
+    delays = []
+    for burst in bursts:
+        before = edges[edges <= burst]
+        if before.size == 0:
+            raise MeasureError(f"a burst at {burst:.4e} s comes before the first clock edge")
+        delays.append(burst - before[-1])
+
+    lows = []
+    for fall in crossings(time, g1b, threshold, -1):
+        after = crossings(time, g1b, threshold, 1)
+        after = after[after > fall]
+        if after.size:
+            lows.append(after[0] - fall)
+    if bursts.size and not lows:
+        raise MeasureError("G1B never returned high after a burst")
+    return {
+        "calls": len(calls),
+        "lost_calls": sum(1 for count in counts if count == 0),
+        "most_bursts": max(counts),
+        "stray_bursts": int(np.count_nonzero(~inside)),
+        "edge_delay_max": max(delays) if delays else None,
+        "phase1_min": min(lows) if lows else None,
+    }
+
+
 def settle_time(time, value, final, tolerance):
     """Time after which value stays within tolerance (a fraction) of final."""
     outside = np.abs(value - final) > tolerance * abs(final)

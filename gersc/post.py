@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from gersc.measure import (MeasureError, burst_window, bursts_per_call, crossings, energies, finite,
-                           load_columns, mean, peak_to_peak, settle_time)
+                           load_columns, mean, peak_to_peak, request_sampling, settle_time)
 
 CFLY = 10e-12            # nominal; at window ends on burst starts its stored energy changes by under 0.01%
 SETTLE = 10e-6           # first part of a converter run, left out of every figure
@@ -73,7 +73,22 @@ def startup(folder):
     }
 
 
-BENCHES = {"converter": converter, "noload": noload, "startup": startup}
+def sampling(folder):
+    names = ["v(clk)", "v(comp)", "v(g2)", "v(g1b)"]
+    columns = load_columns(os.path.join(folder, "sampling.dat"), names)
+    threshold = 0.5 * float(columns["v(clk)"].max())
+    found = request_sampling(columns["time"], columns["v(clk)"], columns["v(comp)"], columns["v(g2)"],
+                             columns["v(g1b)"], threshold)
+    figures = {name: found[name] for name in ("calls", "lost_calls", "most_bursts", "stray_bursts")}
+
+    # Without a burst there is no delay and no phase 1 to print, and their rows fail for want of a figure
+    if found["edge_delay_max"] is not None:
+        figures["edge_delay_max_ns"] = 1e9 * found["edge_delay_max"]
+        figures["phase1_min_ns"] = 1e9 * found["phase1_min"]
+    return figures
+
+
+BENCHES = {"converter": converter, "noload": noload, "startup": startup, "sampling": sampling}
 
 
 def main(argv):

@@ -3,7 +3,7 @@ import os
 import subprocess
 import sys
 
-from gersc.measure import MeasureError, burst_window, crossings, load_columns, mean
+from gersc.measure import MeasureError, crossings, load_columns, mean
 
 TARGET = 1.100           # V
 STEP = 0.005             # V per code as designed; the output moves 4.67 mV a code at tt, and the second insertion measures it
@@ -21,11 +21,10 @@ AIM = TARGET - LOAD_OFFSET
 CHECK_LOADS = (10e-6, 1e-6)    # measured in this order in one run, the heavier load first
 CHECK_VDD = (2.7, 3.3)
 CHECK_TEMPS = {"tt": (27,), "slow": (0,), "fast": (70,)}
-# Spare time after each window, in call periods of its load and 1 us more: the first try, then the
-# longer one. The light window is one period from the first call after the step. That call can come
-# 1.45 periods after the step (slow samples 2 and 3 at 2.7 V in the CI run of d0cdf20, when the step
-# follows a burst), and the first try's 1.4 periods then missed the window and the run was repeated.
-# The first try ends early at the burst that closes the light window, so its planned end only bounds it.
+# How long a run may go on, in call periods of each load and 1 us more beyond its window: the first
+# try, then the longer one. The bench ends the run itself at the call that closes its last window, so
+# this only bounds it. The first call after the load step can come 1.45 periods after it (slow samples
+# 2 and 3 at 2.7 V in the CI run of d0cdf20, when the step followed a burst).
 SPARES = ((2.0, 2.0), (4.0, 3.2))
 VREF = 0.6               # V
 HOLD = 4e-6              # s, FB held at the string's nominal ratio of VOUT while the supply ramps and the bias starts
@@ -34,6 +33,9 @@ VOUT_START = 1.09        # V, just below the output, so the first bursts come du
 CFLY = 10e-12
 CLOCK_PERIOD = 0.5e-6
 CALL_FLOOR = 2e-6
+LIGHT_ARM = 0.3e-6       # s, so that a call in progress at the step is not taken as the first light call
+STEP_SKEW = 50e-9        # s, between the closing call that the analysis finds and the bench's latch
+STEP_ABOVE_TRIP = 4e-3   # V, about twice the trip's fall between the heavy and the light droop
 
 # A failed operating point silently becomes a transient one, which leaves the latches undefined. An
 # error line means a part of the deck was not taken, as when the early end's node was not saved.
@@ -66,42 +68,80 @@ shold xdut.fb fbhold holdon 0 swhold
 vhold holdon 0 pwl(0 1 {hold:.3e} 1 {release:.3e} 0)
 .model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
-* LOAD STEP OF THE BENCH, from the first load to iload at {step:.3e} s
-bfirst vout 0 i={extra:.3e}*v(firston)*min(1, max(v(vout), 0)/0.2)
-vfirst firston 0 pwl(0 1 {step:.3e} 1 {step_end:.3e} 0)
-{early_end}
+{windows}
 .tran 5n {stop:.3e}
 .control
-save v(vout) v(vin) v(xdut.g2){stop_save}
-{stop_when}run
+save v(vout) v(vin) v(xdut.g2) {saved}
+stop when v({last}) > 0.5
+run
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-wrdata {name}.dat v(vout) v(vin) v(xdut.g2)
+wrdata {name}.dat v(vout) v(vin) v(xdut.g2) {saved}
 rusage time
 .endc
 .end
 """
 
 
-# The light window is one call period from the first call after the step. Its first call comes anywhere
-# within a period of the step, so a run planned for the worst case ends on average 0.8 period later than
-# it needs to. Bench elements end it at the first burst one window length after the first burst that comes
-# 2 us or more after the step, which is later than every burst of a call in progress at the step.
-EARLY_END = """
-* EARLY END OF THE RUN, BENCH ELEMENTS ONLY
-* ENDARMED latches at the first burst from {arm:.3e} s; ENDRAMP then counts 1 V a microsecond, and
-* ENDNOW rises at the first burst after it passes {light_us:.3f}, which stops the run.
-benarm endarmon 0 v = (time > {arm:.3e}) * (v(xdut.g2) > {half:.3f})
-senarm endarmed endarmsrc endarmon 0 swhold
-venarm endarmsrc 0 1
-cenarm endarmed 0 1p
-benramp 0 endramp i = 1e-6 * (v(endarmed) > 0.5)
-cenramp endramp 0 1p
-bennow endnow 0 v = (v(endramp) > {light_us:.3f}) * (v(xdut.g2) > {half:.3f})
+# Each window runs from the first call after its start to the first call one window length later. The
+# bench finds those calls as the analysis does and ends the run at the call that closes the last window,
+# so no run goes on past what it measures.
+WINDOWS = """
+* WINDOWS OF THE BENCH, BENCH ELEMENTS ONLY
+* A call starts at a burst that begins 0.6 us or more after the last one ended. RECENT charges while
+* G2 is high and falls 1 V a microsecond after it; each latch is a switch onto 1 pF, and each ramp
+* counts 1 V a microsecond from its latch.
+vone one 0 1
+bburst burst 0 v = v(xdut.g2) > {half:.3f}
+srecent recent one burst 0 swrecent
+crecent recent 0 1p
+brecent recent 0 i = 1e-6 * min(1, max(v(recent), 0) / 0.05)
+bcall callstart 0 v = v(burst) * (v(recent) < 0.4)
+.model swrecent sw vt=0.5 vh=0.1 ron=20k roff=1e15
+
+* FIRST WINDOW, from the first call after {settle:.2e} s
+bfirstarm firstarmon 0 v = v(callstart) * (time > {settle:.3e})
+sfirstarm firstarmed one firstarmon 0 swhold
+cfirstarm firstarmed 0 1p
+bfirstramp 0 firstramp i = 1e-6 * (v(firstarmed) > 0.5)
+cfirstramp firstramp 0 1p
+bfirstdone firstdoneon 0 v = v(callstart) * (v(firstramp) > {first_us:.3f})
+sfirstdone firstdone one firstdoneon 0 swhold
+cfirstdone firstdone 0 1p
 """
-STOP_WHEN = "stop when v(endnow) > 0.5\n"
-ARM_AFTER = 2e-6
+# A step at a call would leave the output one whole burst above the trip, and the light load then takes
+# a whole light period to bring the first call. The bench steps instead when the output, falling at the
+# heavy load, comes within STEP_ABOVE_TRIP of the level at which COMP rose in the last call, so the
+# first light call follows in a few microseconds.
+LIGHT_WINDOW = """
+* LOAD STEP, once the first window has closed and VOUT falls to {above_mv:.1f} mV above the last trip
+* TRACK follows VOUT while COMP is low and holds at its rise, and TRIP takes that level while COMP is high.
+bfirst vout 0 i={extra:.3e}*(1-min(1, max(v(stepped), 0)))*min(1, max(v(vout), 0)/0.2)
+etrack tracksrc 0 vout 0 1
+bcomphigh comphigh 0 v = v(xdut.comp) > {half:.3f}
+bcomplow complow 0 v = v(xdut.comp) <= {half:.3f}
+strack track tracksrc complow 0 swhold
+ctrack track 0 1p
+etrip tripsrc 0 track 0 1
+strip trip tripsrc comphigh 0 swhold
+ctrip trip 0 1p
+bstep stepon 0 v = (v(firstdone) > 0.5) * v(complow) * (v(vout) < v(trip) + {above:.4f})
+sstep stepped one stepon 0 swhold
+cstep stepped 0 1p
+
+* SECOND WINDOW, from the first call {arm_us:.1f} us or more after the step
+bstepramp 0 stepramp i = 1e-6 * (v(stepped) > 0.5)
+cstepramp stepramp 0 1p
+blightarm lightarmon 0 v = v(callstart) * (v(stepramp) > {arm_us:.3f})
+slightarm lightarmed one lightarmon 0 swhold
+clightarm lightarmed 0 1p
+blightramp 0 lightramp i = 1e-6 * (v(lightarmed) > 0.5)
+clightramp lightramp 0 1p
+blightdone lightdoneon 0 v = v(callstart) * (v(lightramp) > {light_us:.3f})
+slightdone lightdone one lightdoneon 0 swhold
+clightdone lightdone 0 1p
+"""
 
 
 def code_for(mean_output, code, step=STEP, aim=TARGET):
@@ -164,38 +204,51 @@ def call_period(vdd, iload):
     return max(burst_period(vdd, iload), CALL_FLOOR)
 
 
-def plan(vdd, loads, spares):
-    """Time of the load step and end of the run, for windows of whole calls at each load in turn."""
-    first = SETTLE + window_length(vdd, loads[0]) + spares[0] * call_period(vdd, loads[0]) + 1e-6
-    if len(loads) == 1:
-        return first, first
-    return first, first + window_length(vdd, loads[1]) + spares[1] * call_period(vdd, loads[1]) + 1e-6
+def bound(vdd, loads, spares):
+    """Latest end of a run: the settling time, then each window with its spare calls."""
+    return SETTLE + sum(window_length(vdd, iload) + spare * call_period(vdd, iload) + 1e-6
+                        for iload, spare in zip(loads, spares))
 
 
-def burst_means(path, vdd, loads, step):
-    """Mean output over whole calls at each load: from SETTLE to the step, then after the step."""
-    columns = load_columns(path, ["v(vout)", "v(vin)", "v(xdut.g2)"])
-    time = columns["time"]
+def closing(starts, earliest, length):
+    """First call at or after earliest, and the first call at least length after it."""
+    later = [call for call in starts if call >= earliest]
+    if not later:
+        raise ShortRun(f"no call starts after {earliest:.3e} s")
+    closed = [call for call in later if call >= later[0] + length]
+    if not closed:
+        raise ShortRun(f"the calls after {later[0]:.3e} s span less than {length:.3e} s")
+    return later[0], closed[0]
+
+
+def burst_means(path, vdd, loads):
+    """Mean output over whole calls at each load: from SETTLE, then from the first call after the load
+    step, which the bench makes once the first window has closed."""
+    names = ["v(vout)", "v(vin)", "v(xdut.g2)"] + (["v(stepped)"] if len(loads) > 1 else [])
+    columns = load_columns(path, names)
+    time, vout = columns["time"], columns["v(vout)"]
     threshold = 0.5 * float(columns["v(vin)"].max())
     starts = call_starts(list(crossings(time, columns["v(xdut.g2)"], threshold, 1)))
-    means = []
-    for index, iload in enumerate(loads):
-        earliest = SETTLE if index == 0 else step
-        try:
-            start, stop = burst_window(starts, earliest, window_length(vdd, iload))
-        except MeasureError as error:
-            raise ShortRun(str(error)) from error
-        if index == 0 and len(loads) > 1:
-            before = [call for call in starts if start + window_length(vdd, iload) <= call <= step]
-            if not before:
-                raise ShortRun(f"the window from {start:.3e} s is not complete before the load step")
-            stop = before[0]
-        means.append(mean(time, columns["v(vout)"], start, stop))
+
+    start, stop = closing(starts, SETTLE, window_length(vdd, loads[0]))
+    means = [mean(time, vout, start, stop)]
+    if len(loads) == 1:
+        return means
+
+    steps = crossings(time, columns["v(stepped)"], 0.5, 1)
+    if len(steps) == 0:
+        raise ShortRun("the bench never stepped the load")
+    step = float(steps[0])
+    if step < stop - STEP_SKEW:
+        raise MeasureError(f"the load stepped at {step:.4e} s, before the call that closes the first "
+                           f"window ({stop:.4e} s)")
+    start, stop = closing(starts, step + LIGHT_ARM, window_length(vdd, loads[1]))
+    means.append(mean(time, vout, start, stop))
     return means
 
 
 class Tester:
-    """Runs one transient of the whole converter for each supply, with this sample's mismatch."""
+    """Runs transients of the whole converter with this sample's mismatch, each in a folder of its own."""
 
     def __init__(self, folder, header, netlist, root, ngspice="ngspice"):
         self.folder, self.header, self.netlist, self.root = folder, header, netlist, root
@@ -206,41 +259,63 @@ class Tester:
         return self.measure_loads(vdd, temp, code, (iload,))[0]
 
     def measure_loads(self, vdd, temp, code, loads):
-        """Mean output at each load in turn, in one run. The first window waits for the end of the
-        start-up aid and the catch-up bursts; the window after the load step starts at the first call
-        after it, which brings the output to the threshold as in the steady state. Most runs end with
-        the first spare; a call of two or three bursts, or a slow corner, needs the longer run."""
-        for spares in SPARES:
-            try:
-                return self._run(vdd, temp, code, loads, spares)
-            except ShortRun:
-                if spares == SPARES[-1]:
-                    raise
+        return self.measure_together([(vdd, temp, code, loads)])[0]
 
-    def _run(self, vdd, temp, code, loads, spares):
+    def measure_together(self, cases):
+        """Mean output at each load of each case (vdd, temp, code, loads), the cases run side by side.
+        A case whose last window was not complete by the end of its run is run again, longer."""
+        results = {}
+        waiting = list(range(len(cases)))
+        for spares in SPARES:
+            runs = [(index, self._start(*cases[index], spares)) for index in waiting]
+            waiting = []
+            try:
+                for index, run in runs:
+                    try:
+                        results[index] = self._finish(*run)
+                    except ShortRun:
+                        if spares == SPARES[-1]:
+                            raise
+                        waiting.append(index)
+            finally:
+                for _, (process, *_) in runs:
+                    if process.poll() is None:
+                        process.kill()
+                        process.wait()
+            if not waiting:
+                break
+        return [results[index] for index in range(len(cases))]
+
+    def _start(self, vdd, temp, code, loads, spares):
         self.runs += 1
         name = f"trim{self.runs:02d}"
-        step, stop = plan(vdd, loads, spares)
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        windows = WINDOWS.format(half=vdd / 2, settle=SETTLE, first_us=1e6 * window_length(vdd, loads[0]))
+        saved = ["firstdone"]
+        if len(loads) > 1:
+            windows += LIGHT_WINDOW.format(half=vdd / 2, extra=loads[0] - loads[1], above=STEP_ABOVE_TRIP,
+                                           above_mv=1e3 * STEP_ABOVE_TRIP, arm_us=1e6 * LIGHT_ARM,
+                                           light_us=1e6 * window_length(vdd, loads[1]))
+            saved += ["stepped", "lightdone"]
         ratio = nominal_ratio(code)
-        early_end, stop_when, stop_save = "", "", ""
-        if len(loads) > 1 and spares == SPARES[0]:
-            early_end = EARLY_END.format(arm=step + ARM_AFTER, half=vdd / 2,
-                                         light_us=1e6 * window_length(vdd, loads[-1]))
-            stop_when, stop_save = STOP_WHEN, " v(endnow)"
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist, root=self.root, temp=temp,
                            vdd=vdd, code=code, vout=VOUT_START, fb=f"{VOUT_START * ratio:.4f}", ratio=ratio,
-                           hold=HOLD, release=HOLD + 0.1e-6, last_load=loads[-1], extra=loads[0] - loads[-1],
-                           step=step, step_end=step + 10e-9, stop=stop, early_end=early_end,
-                           stop_when=stop_when, stop_save=stop_save)
-        path = os.path.join(self.folder, f"{name}.sp")
-        with open(path, "w") as handle:
+                           hold=HOLD, release=HOLD + 0.1e-6, last_load=loads[-1], windows=windows,
+                           stop=bound(vdd, loads, spares), last=saved[-1],
+                           saved=" ".join(f"v({node})" for node in saved))
+        with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(deck)
-        result = subprocess.run([self.ngspice, "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on {name}.sp, see {name}.log")
-        check_log(os.path.join(self.folder, f"{name}.log"))
-        return burst_means(os.path.join(self.folder, f"{name}.dat"), vdd, loads, step)
+        process = subprocess.Popen([self.ngspice, "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                                   stderr=subprocess.DEVNULL)
+        return process, folder, name, vdd, loads
+
+    def _finish(self, process, folder, name, vdd, loads):
+        if process.wait() != 0:
+            raise MeasureError(f"ngspice failed on {name}.sp, see {name}/{name}.log")
+        check_log(os.path.join(folder, f"{name}.log"))
+        return burst_means(os.path.join(folder, f"{name}.dat"), vdd, loads)
 
 
 def production_trim(tester):
@@ -289,8 +364,8 @@ def main():
     tester = Tester(folder, header, netlist, os.getcwd())
     try:
         code, insertions = production_trim(tester)
-        errors = [value - TARGET for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD
-                  for value in tester.measure_loads(vdd, temp, code, CHECK_LOADS)]
+        checks = [(vdd, temp, code, CHECK_LOADS) for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD]
+        errors = [value - TARGET for means in tester.measure_together(checks) for value in means]
         error = worst(errors)
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)

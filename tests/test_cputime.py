@@ -49,3 +49,16 @@ def test_every_run_folder_counts_and_silent_ones_are_listed(tmp_path, capsys):
     assert cputime.silent_runs(tmp_path) == ["bias_loop/tt"]
     assert cputime.main([str(tmp_path)]) == 0
     assert "bias_loop/tt" in capsys.readouterr().out
+
+
+def test_runs_in_folders_of_their_own_count(tmp_path):
+    _log(tmp_path, "trim", "tt_sample_1", "Total analysis time (seconds) = 4\n")
+    folder = tmp_path / "gersc" / "spec" / "trim" / "tt_sample_1"
+    for name, seconds in (("trim01", 30), ("trim02", 200)):
+        (folder / name).mkdir()
+        (folder / name / f"{name}.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    assert cputime.bench_times(tmp_path)["trim"] == (234.0, 1)
+    os.utime(folder / "run.log", (1000.0, 1000.0))
+    os.utime(folder / "trim01" / "trim01.log", (1100.0, 1100.0))
+    os.utime(folder / "trim02" / "trim02.log", (1500.0, 1500.0))
+    assert cputime.bench_walls(tmp_path)["trim"] == 500.0

@@ -203,3 +203,90 @@ def test_repeated_time_point_is_dropped(tmp_path):
     columns = measure.load_columns(str(path), ["v(vout)"])
     assert list(columns["time"]) == [0, 1e-6, 2e-6]
     assert measure.integral(columns["time"], columns["v(vout)"], 0, 2e-6) == pytest.approx(3.5e-6)
+
+
+# REQUEST SAMPLING
+
+def sampling_run(calls, bursts, phase1=120e-9, end=8e-6, step=1e-9):
+    """Clock edges every 0.5 us from 0.1 us; COMP high over each call; a burst is G2 high for 100 ns and
+    G1B low for phase1 (a number, or one per burst) from each burst time."""
+    time = np.arange(0, end, step)
+    clk = np.where(((time - 0.1e-6) % 0.5e-6 < 0.25e-6) & (time >= 0.1e-6), 3.0, 0.0)
+    comp = np.zeros_like(time)
+    for start, stop in calls:
+        comp[(time >= start) & (time < stop)] = 3.0
+    g2 = np.zeros_like(time)
+    g1b = np.full_like(time, 3.0)
+    lengths = phase1 if isinstance(phase1, list) else [phase1] * len(bursts)
+    for burst, length in zip(bursts, lengths):
+        g2[(time >= burst) & (time < burst + 100e-9)] = 3.0
+        g1b[(time >= burst + 5e-9) & (time < burst + 5e-9 + length)] = 0.0
+    return time, clk, comp, g2, g1b
+
+
+def test_request_sampling_known_answer():
+    # two calls of two edges each, every burst 10 ns after its edge
+    calls = [(0.59e-6, 1.59e-6), (3.09e-6, 4.09e-6)]
+    bursts = [0.61e-6, 1.11e-6, 3.11e-6, 3.61e-6]
+    found = measure.request_sampling(*sampling_run(calls, bursts), 1.5)
+    assert found["calls"] == 2
+    assert found["lost_calls"] == 0
+    assert found["stray_bursts"] == 0
+    assert found["most_bursts"] == 2
+    assert found["edge_delay_max"] == pytest.approx(10e-9, abs=2e-9)
+    assert found["phase1_min"] == pytest.approx(120e-9, abs=2e-9)
+
+
+def test_request_sampling_counts_a_lost_call_and_a_stray_burst():
+    calls = [(0.59e-6, 1.59e-6), (3.09e-6, 4.09e-6)]
+    bursts = [0.61e-6, 1.11e-6, 5.11e-6]
+    found = measure.request_sampling(*sampling_run(calls, bursts), 1.5)
+    assert found["lost_calls"] == 1
+    assert found["stray_bursts"] == 1
+    assert found["most_bursts"] == 2
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_request_sampling_takes_the_worst_in_either_order(late_first):
+    calls = [(0.59e-6, 1.59e-6), (3.09e-6, 4.09e-6)]
+    bursts = [0.81e-6, 3.11e-6] if late_first else [0.61e-6, 3.31e-6]
+    phase1 = [50e-9, 120e-9] if late_first else [120e-9, 50e-9]
+    found = measure.request_sampling(*sampling_run(calls, bursts, phase1), 1.5)
+    assert found["edge_delay_max"] == pytest.approx(210e-9, abs=2e-9)
+    assert found["phase1_min"] == pytest.approx(50e-9, abs=2e-9)
+
+
+def test_request_sampling_refuses_a_call_that_never_ends():
+    time, clk, comp, g2, g1b = sampling_run([(0.59e-6, 1.59e-6)], [0.61e-6])
+    comp[time > 7e-6] = 3.0
+    with pytest.raises(measure.MeasureError, match="never fell"):
+        measure.request_sampling(time, clk, comp, g2, g1b, 1.5)
+
+
+def test_request_sampling_without_bursts_loses_every_call_and_has_no_delay():
+    found = measure.request_sampling(*sampling_run([(0.59e-6, 1.59e-6), (3.09e-6, 4.09e-6)], []), 1.5)
+    assert found["lost_calls"] == 2
+    assert found["stray_bursts"] == 0
+    assert found["edge_delay_max"] is None and found["phase1_min"] is None
+
+
+def test_request_sampling_refuses_a_run_without_calls():
+    with pytest.raises(measure.MeasureError, match="never rose"):
+        measure.request_sampling(*sampling_run([], [0.61e-6]), 1.5)
+
+
+def test_sampling_post_fails_without_its_columns(tmp_path, monkeypatch):
+    (tmp_path / "sampling.dat").write_text("time v(clk) v(comp) v(g2)\n0 0 0 0\n1e-9 3 0 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["sampling"]) == 1
+
+
+def test_sampling_post_without_bursts_prints_no_delay(tmp_path):
+    time, clk, comp, g2, g1b = sampling_run([(0.59e-6, 1.59e-6)], [], end=3e-6)
+    with open(tmp_path / "sampling.dat", "w") as handle:
+        handle.write("time v(clk) v(comp) v(g2) v(g1b)\n")
+        for row in zip(time, clk, comp, g2, g1b):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    figures = post.sampling(str(tmp_path))
+    assert figures["lost_calls"] == 1
+    assert "edge_delay_max_ns" not in figures and "phase1_min_ns" not in figures

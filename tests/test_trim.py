@@ -140,26 +140,61 @@ def test_missing_log_is_refused(tmp_path):
         trim.check_log(str(tmp_path / "absent.log"))
 
 
+class FinishedRun:
+    """A stand-in for ngspice that has already exited."""
+
+    def poll(self):
+        return 0
+
+
 def test_short_run_is_repeated_longer_once(monkeypatch):
     tried = []
 
-    def fake_run(self, vdd, temp, code, loads, spares):
+    def fake_start(self, vdd, temp, code, loads, spares):
         tried.append(spares)
-        if len(tried) == 1:
-            raise trim.ShortRun("the bursts span less than the window")
+        return FinishedRun(), "folder", f"trim{len(tried):02d}", vdd, loads
+
+    def fake_finish(self, process, folder, name, vdd, loads):
+        if name == "trim01":
+            raise trim.ShortRun("the calls span less than the window")
         return [1.1 for _ in loads]
 
-    monkeypatch.setattr(trim.Tester, "_run", fake_run)
+    monkeypatch.setattr(trim.Tester, "_start", fake_start)
+    monkeypatch.setattr(trim.Tester, "_finish", fake_finish)
     tester = trim.Tester("folder", "header", "netlist", "root")
     assert tester.measure(3.0, 27, 1e-6, 8) == 1.1
     assert tried == list(trim.SPARES)
 
 
-def test_run_still_short_after_the_longer_one_fails(monkeypatch):
-    def always_short(self, *arguments):
-        raise trim.ShortRun("no burst starts after the settling time")
+def test_cases_run_together_and_only_the_short_one_again(monkeypatch):
+    started = []
 
-    monkeypatch.setattr(trim.Tester, "_run", always_short)
+    def fake_start(self, vdd, temp, code, loads, spares):
+        started.append((vdd, spares))
+        return FinishedRun(), "folder", f"trim{len(started):02d}", vdd, loads
+
+    def fake_finish(self, process, folder, name, vdd, loads):
+        if name == "trim02":
+            raise trim.ShortRun("no call starts after the step")
+        return [vdd / 3 + 0.1 * index for index in range(len(loads))]
+
+    monkeypatch.setattr(trim.Tester, "_start", fake_start)
+    monkeypatch.setattr(trim.Tester, "_finish", fake_finish)
+    tester = trim.Tester("folder", "header", "netlist", "root")
+    means = tester.measure_together([(2.7, 0, 8, trim.CHECK_LOADS), (3.3, 0, 8, trim.CHECK_LOADS)])
+    assert means == [pytest.approx([0.9, 1.0]), pytest.approx([1.1, 1.2])]
+    assert started == [(2.7, trim.SPARES[0]), (3.3, trim.SPARES[0]), (3.3, trim.SPARES[1])]
+
+
+def test_run_still_short_after_the_longer_one_fails(monkeypatch):
+    def fake_start(self, vdd, temp, code, loads, spares):
+        return FinishedRun(), "folder", "trim01", vdd, loads
+
+    def always_short(self, *arguments):
+        raise trim.ShortRun("no call starts after the settling time")
+
+    monkeypatch.setattr(trim.Tester, "_start", fake_start)
+    monkeypatch.setattr(trim.Tester, "_finish", always_short)
     with pytest.raises(MeasureError):
         trim.Tester("folder", "header", "netlist", "root").measure_loads(2.7, 0, 8, trim.CHECK_LOADS)
 
@@ -170,12 +205,11 @@ def test_nominal_ratio_known_answer():
     assert trim.nominal_ratio(0) > trim.nominal_ratio(15)
 
 
-def test_plan_known_answer():
+def test_bound_known_answer():
     # 3.0 V: a call every 1.6 us at 10 uA and every 16 us at 1 uA
-    step, stop = trim.plan(3.0, (10e-6, 1e-6), (2.0, 1.4))
-    assert step == pytest.approx(trim.SETTLE + 5.875e-6 + 4e-6 + 1e-6)
-    assert stop == pytest.approx(step + 12.675e-6 + 22.4e-6 + 1e-6)
-    assert trim.plan(3.0, (10e-6,), (2.0, 1.4)) == (step, step)
+    heavy = trim.SETTLE + 5.875e-6 + 2.0 * 2e-6 + 1e-6
+    assert trim.bound(3.0, (10e-6,), (2.0, 1.4)) == pytest.approx(heavy)
+    assert trim.bound(3.0, (10e-6, 1e-6), (2.0, 1.4)) == pytest.approx(heavy + 12.675e-6 + 22.4e-6 + 1e-6)
 
 
 def test_call_period_has_a_floor_at_heavy_load():
@@ -184,84 +218,105 @@ def test_call_period_has_a_floor_at_heavy_load():
     assert trim.call_period(3.3, 1e-6) == pytest.approx(22e-6)
 
 
-def write_calls(path, step, heavy, light, calls, end):
-    """A run with a burst at each of calls, whose output is heavy before the step and light after it."""
+def write_calls(path, step, heavy, light, calls, end, stepped=None):
+    """A run with a burst at each of calls, whose output is heavy before the step and light after it.
+    The bench's step latch rises at stepped, by default at the step."""
+    stepped = step if stepped is None else stepped
     time = np.arange(0, end, 10e-9)
     g2 = np.zeros_like(time)
     for call in calls:
         g2[(time >= call) & (time < call + 100e-9)] = 3.0
     vout = np.where(time < step, heavy, light)
+    done = np.where(time < stepped, 0.0, 1.0)
     with open(path, "w") as handle:
-        handle.write("time v(vout) v(vin) v(xdut.g2)\n")
-        for row in zip(time, vout, np.full_like(time, 3.0), g2):
+        handle.write("time v(vout) v(vin) v(xdut.g2) v(stepped)\n")
+        for row in zip(time, vout, np.full_like(time, 3.0), g2, done):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def calls_every(before, after, step, end):
-    return list(np.arange(0.3e-6, step, before)) + list(np.arange(step + 0.7e-6, end, after))
+HEAVY_CALLS = list(np.arange(0.7e-6, 13e-6, 1.5e-6))
 
 
 def test_burst_means_in_the_order_of_the_loads(tmp_path):
+    # 3.0 V: calls from 6.7 us close the 5.875 us window at 12.7 us; the load steps at 13.9 us
     path = tmp_path / "pair.dat"
-    write_calls(path, 18e-6, 1.095, 1.102, calls_every(1.6e-6, 16e-6, 18e-6, 52e-6), 52e-6)
-    assert trim.burst_means(str(path), 3.0, (10e-6, 1e-6), 18e-6) == pytest.approx([1.095, 1.102])
+    write_calls(path, 13.9e-6, 1.095, 1.102, HEAVY_CALLS + [16.2e-6, 32.2e-6, 48.2e-6], 49e-6)
+    assert trim.burst_means(str(path), 3.0, (10e-6, 1e-6)) == pytest.approx([1.095, 1.102])
 
 
-def test_burst_means_refuses_a_step_before_the_window_ends(tmp_path):
+def test_single_load_window_closes_at_the_first_call_one_length_on(tmp_path):
+    # the output is 1.095 V until 12.7 us and 1.2 V after, which a window to the last call would see
+    path = tmp_path / "single.dat"
+    write_calls(path, 12.7e-6 + 5e-9, 1.095, 1.2, list(np.arange(0.7e-6, 20e-6, 1.5e-6)), 20e-6)
+    assert trim.burst_means(str(path), 3.0, (10e-6,)) == pytest.approx([1.095])
+
+
+def test_burst_means_refuses_a_step_before_the_closing_call(tmp_path):
     path = tmp_path / "early.dat"
-    write_calls(path, 12e-6, 1.095, 1.102, calls_every(1.6e-6, 16e-6, 12e-6, 52e-6), 52e-6)
-    with pytest.raises(trim.ShortRun, match="before the load step"):
-        trim.burst_means(str(path), 3.0, (10e-6, 1e-6), 12e-6)
+    write_calls(path, 11.5e-6, 1.095, 1.102, HEAVY_CALLS + [16.2e-6, 32.2e-6, 48.2e-6], 49e-6)
+    with pytest.raises(MeasureError, match="before the call that closes"):
+        trim.burst_means(str(path), 3.0, (10e-6, 1e-6))
+
+
+def test_burst_means_refuses_a_run_whose_load_never_stepped(tmp_path):
+    path = tmp_path / "never.dat"
+    write_calls(path, 50e-6, 1.095, 1.102, list(np.arange(0.7e-6, 46e-6, 1.5e-6)), 46e-6)
+    with pytest.raises(trim.ShortRun, match="never stepped"):
+        trim.burst_means(str(path), 3.0, (10e-6, 1e-6))
 
 
 def test_burst_means_refuses_a_light_window_cut_short(tmp_path):
     path = tmp_path / "short.dat"
-    write_calls(path, 18e-6, 1.095, 1.102, calls_every(1.6e-6, 16e-6, 18e-6, 30e-6), 30e-6)
+    write_calls(path, 13.9e-6, 1.095, 1.102, HEAVY_CALLS + [16.2e-6, 28.2e-6], 29e-6)
     with pytest.raises(trim.ShortRun):
-        trim.burst_means(str(path), 3.0, (10e-6, 1e-6), 18e-6)
+        trim.burst_means(str(path), 3.0, (10e-6, 1e-6))
 
 
-def test_calls_one_length_apart_close_the_window(tmp_path):
-    # 2.7 V, a 4 us window: the closing call lands 10 ns early, as a clock edge does in a run
+def test_a_burst_just_after_the_step_does_not_open_the_light_window(tmp_path):
+    # 2.7 V: a call 0.2 us after the step; the light window runs 20 to 30 us, and the output is lower
+    # before 20 us, which a window from 14.2 us would take in
     path = tmp_path / "grid.dat"
-    write_calls(path, 12.5e-6, 1.095, 1.102, [8.3e-6, 10.3e-6, 12.29e-6, 20e-6, 30e-6], 40e-6)
-    assert trim.burst_means(str(path), 2.7, (10e-6, 1e-6), 12.5e-6) == pytest.approx([1.095, 1.102])
+    calls = [6.3e-6, 8.3e-6, 10.29e-6, 14.2e-6, 20e-6, 30e-6]
+    write_calls(path, 20e-6 - 5e-9, 1.095, 1.102, calls, 31e-6, stepped=14.0e-6)
+    assert trim.burst_means(str(path), 2.7, (10e-6, 1e-6)) == pytest.approx([1.095, 1.102])
 
 
 def test_burst_means_refuses_a_garbled_file(tmp_path):
     path = tmp_path / "garbled.dat"
     path.write_text("time v(vout) v(vin) v(xdut.g2)\n0 1.1 3.0 oops\n")
     with pytest.raises(MeasureError):
-        trim.burst_means(str(path), 3.0, (10e-6,), 18e-6)
+        trim.burst_means(str(path), 3.0, (10e-6,))
 
 
 def written_deck(tmp_path, monkeypatch, loads, spares):
-    """The deck that one run writes, with ngspice replaced by a failing stand-in."""
-
-    class Failed:
-        returncode = 1
-
-    monkeypatch.setattr(trim.subprocess, "run", lambda *arguments, **keywords: Failed())
-    tester = trim.Tester(str(tmp_path), "header.spice", "cells.spice", "root")
-    with pytest.raises(MeasureError):
-        tester._run(3.3, 27, 8, loads, spares)
-    return (tmp_path / "trim01.sp").read_text()
+    """The deck that one run writes, with ngspice replaced by a stand-in that starts nothing."""
+    monkeypatch.setattr(trim.subprocess, "Popen", lambda *arguments, **keywords: FinishedRun())
+    trim.Tester(str(tmp_path), "header.spice", "cells.spice", "root")._start(3.3, 27, 8, loads, spares)
+    return (tmp_path / "trim01" / "trim01.sp").read_text()
 
 
-def test_pair_run_ends_one_light_window_after_the_armed_burst(tmp_path, monkeypatch):
+def test_pair_run_ends_at_the_call_that_closes_the_light_window(tmp_path, monkeypatch):
     deck = written_deck(tmp_path, monkeypatch, trim.CHECK_LOADS, trim.SPARES[0])
-    step, _ = trim.plan(3.3, trim.CHECK_LOADS, trim.SPARES[0])
-    assert "stop when v(endnow) > 0.5" in deck
-    assert "save v(vout) v(vin) v(xdut.g2) v(endnow)" in deck
-    assert f"(time > {step + 2e-6:.3e})" in deck
-    # 3.3 V, 1 uA: a call every 22 us, so the window is 0.8 of that less a quarter clock period
-    assert "(v(endramp) > 17.475)" in deck
-    assert "(v(xdut.g2) > 1.650)" in deck
+    assert "stop when v(lightdone) > 0.5" in deck
+    assert "save v(vout) v(vin) v(xdut.g2) v(firstdone) v(stepped) v(lightdone)" in deck
+    assert "(time > 6.000e-06)" in deck
+    # 3.3 V: the 10 uA window is 6 us less a quarter clock period; at 1 uA a call comes every 22 us,
+    # so that window is 0.8 of it less a quarter clock period
+    assert "(v(firstramp) > 5.875)" in deck
+    assert "(v(lightramp) > 17.475)" in deck
+    assert "(v(stepramp) > 0.300)" in deck
+    assert "(v(vout) < v(trip) + 0.0040)" in deck
+    assert "bfirst vout 0 i=9.000e-06*" in deck
+    assert "v(xdut.g2) > 1.650" in deck
+    assert "v(xdut.comp) > 1.650" in deck
+    assert f".tran 5n {trim.bound(3.3, trim.CHECK_LOADS, trim.SPARES[0]):.3e}" in deck
 
 
-def test_longer_retry_and_single_load_run_to_their_planned_end(tmp_path, monkeypatch):
-    assert "stop when" not in written_deck(tmp_path, monkeypatch, trim.CHECK_LOADS, trim.SPARES[1])
-    assert "stop when" not in written_deck(tmp_path, monkeypatch, (10e-6,), trim.SPARES[0])
+def test_single_load_run_ends_at_the_call_that_closes_its_window(tmp_path, monkeypatch):
+    deck = written_deck(tmp_path, monkeypatch, (10e-6,), trim.SPARES[1])
+    assert "stop when v(firstdone) > 0.5" in deck
+    assert "save v(vout) v(vin) v(xdut.g2) v(firstdone)\n" in deck
+    assert "lightdone" not in deck and "stepped" not in deck
 
 
 def test_log_with_an_error_line_is_refused(tmp_path):

@@ -6,11 +6,23 @@ S {}
 E {}
 T {Every supply symbol carries global=false. Without it xschem writes .GLOBAL VIN
 and VSS, which would join the supplies of every cell in the netlist.} -200 -230 0 0 0.2 0.2 {}
-T {CLOCK BUFFERS} -40 -120 0 0 0.4 0.4 {}
-T {minimum, CLKB is most
-of the idle charge} 200 -26 0 0 0.2 0.2 {}
-T {minimum, CLKB is most
-of the idle charge} 200 94 0 0 0.2 0.2 {}
+T {CLOCK BUFFERS} -40 -160 0 0 0.4 0.4 {}
+T {minimum, CLKB switches
+only during a call} 200 -26 0 0 0.2 0.2 {}
+T {minimum, CLKB switches
+only during a call} 200 94 0 0 0.2 0.2 {}
+T {minimum, on the VIN side so
+that CLK draws nothing from VIN
+between calls} 200 -86 0 0 0.2 0.2 {}
+T {minimum, holds CLKB low
+between calls} 200 194 0 0 0.2 0.2 {}
+T {CLOCK GATE} -40 270 0 0 0.4 0.4 {}
+T {minimum} 560 314 0 0 0.2 0.2 {}
+T {minimum} 560 414 0 0 0.2 0.2 {}
+T {minimum} 560 534 0 0 0.2 0.2 {}
+T {minimum} 800 534 0 0 0.2 0.2 {}
+T {gates of both
+clock buffers} 2240 2985 0 0 0.2 0.2 {}
 T {buffers CLK, whose
 1 kohm source must
 see one gate only} 560 -26 0 0 0.2 0.2 {}
@@ -190,6 +202,12 @@ N 2760 30 2760 50 {lab=P1B}
 N 2520 50 2760 50 {lab=P1B}
 N 2520 50 2520 80 {lab=P1B}
 N 2520 140 2520 180 {lab=P1B_N}
+N 480 370 480 410 {lab=ENB_P}
+N 480 470 480 500 {lab=ENB}
+N 480 500 480 530 {lab=ENB}
+N 480 500 720 500 {lab=ENB}
+N 720 500 720 530 {lab=ENB}
+N 720 500 780 500 {lab=ENB}
 N 2760 50 3040 50 {lab=P1B}
 N 3040 -10 3040 50 {lab=P1B}
 N 3040 50 3040 110 {lab=P1B}
@@ -307,7 +325,7 @@ C {opin.sym} 2860 1870 0 0 {name=p8 lab=G3}
 C {opin.sym} 1860 1880 0 0 {name=p9 lab=G4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=M1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 0 0 1 {name=l1 lab=VIN}
-C {vdd.sym} 120 -30 0 0 {name=l2 lab=VIN global=false}
+C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=CLKB_P}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 120 0 0 {name=M2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 120 0 1 {name=l3 lab=VSS}
 C {gnd.sym} 120 150 0 0 {name=l4 lab=VSS global=false}
@@ -612,3 +630,32 @@ C {gnd.sym} 1560 3040 0 0 {name=l222 lab=VSS global=false}
 C {sg13g2_pr/cap_cpara.sym} 1860 3010 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1860 2980 0 0 {name=l223 lab=X}
 C {gnd.sym} 1860 3040 0 0 {name=l224 lab=VSS global=false}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 340 0 0 {name=M74 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 340 0 0 {name=l232 lab=COMP}
+C {lab_pin.sym} 480 340 0 1 {name=l233 lab=VIN}
+C {vdd.sym} 480 310 0 0 {name=l234 lab=VIN global=false}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 440 0 0 {name=M75 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 440 0 0 {name=l235 lab=M}
+C {lab_pin.sym} 480 440 0 1 {name=l236 lab=VIN}
+C {lab_wire.sym} 480 390 0 1 {name=l237 lab=ENB_P}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 560 0 0 {name=M76 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 560 0 0 {name=l238 lab=COMP}
+C {lab_pin.sym} 480 560 0 1 {name=l239 lab=VSS}
+C {gnd.sym} 480 590 0 0 {name=l240 lab=VSS global=false}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 560 0 0 {name=M77 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 560 0 0 {name=l241 lab=M}
+C {lab_pin.sym} 720 560 0 1 {name=l242 lab=VSS}
+C {gnd.sym} 720 590 0 0 {name=l243 lab=VSS global=false}
+C {lab_pin.sym} 780 500 0 1 {name=l244 lab=ENB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -60 0 0 {name=M78 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -60 0 0 {name=l245 lab=ENB}
+C {lab_pin.sym} 120 -60 0 1 {name=l246 lab=VIN}
+C {vdd.sym} 120 -90 0 0 {name=l247 lab=VIN global=false}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=M79 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 220 0 0 {name=l248 lab=ENB}
+C {lab_pin.sym} 120 220 0 1 {name=l249 lab=VSS}
+C {lab_pin.sym} 120 190 0 1 {name=l250 lab=CLKB}
+C {gnd.sym} 120 250 0 0 {name=l251 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 2160 3010 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2160 2980 0 0 {name=l259 lab=ENB}
+C {gnd.sym} 2160 3040 0 0 {name=l260 lab=VSS global=false}

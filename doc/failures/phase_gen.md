@@ -62,3 +62,24 @@
 
 - The first sense for attempt 2 was a PMOS with its source on TC and its gate on a replica diode below REF. The gate, held at VSS at rest, had to rise about 1.8 V at the start of phase 1, which kicked TC up by 60 to 100 mV and cost about 30 ns that followed IB.
 - An NMOS differential pair with its inputs on TC and REF replaced it. Its tail node moves little at the start, so TC is barely kicked.
+
+## Runt phase 1 while the bias starts
+
+- With COMP high on a supply ramp from zero (slow, 1 us ramp), phase 1 lasts 227.6 ns at the first
+  edge, then 2.65, 15.4, 35.1, 55.0 and 72.7 ns, and reaches 80 ns about 3.5 us into the ramp. At fast
+  the sequence is 37.7, 3.5, 22.2 and 42.3 ns. Each burst still starts on a rising edge. The reviewer
+  of the gated request clock found it in decks of its own (G3 in the design review), with the same
+  lengths for the latch before the gate.
+- The timer's sinks follow IB, which is still rising, so the ramp and the trip point are not yet at
+  their levels. A phase 1 of 3 ns closes neither S1 nor S2 fully. Not mended. The start-up row passes
+  and the bottom plate stays above its floor in the start-up bench, but no row measures the dead
+  times of these first bursts.
+
+## The NAND's raw clock lengthened phase 1
+
+- The gated request clock as first read took the raw CLK into the NAND that starts phase 1, so that
+  phase 1 could start only on a clock edge. Phase 1 grew from 122.60 to 125.72 ns at tt (phases
+  bench). The reviewer's fix, the enable driven from its own inverter on MB so that M keeps its load,
+  gave 125.83 ns.
+- The third series NMOS and the PMOS on P1B were the cause: without them phase 1 is 122.69 ns. They
+  were removed. CLKI rises without a clock edge only when the enable closes, which needs M low first.
