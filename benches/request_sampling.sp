@@ -16,15 +16,16 @@ rclk clk_src clk 1k
 xwire_clk clk 0 cparasitic c=10f
 
 * CALLS
-* Every 2 us from 10 us, COMP rises 20, 5, 2, 1, 0.5, 0, -0.5 and -2 ns before the middle of a rising
-* clock edge at the sources, and stays high for 0.9 us, which holds one more rising edge.
+* Every 1.5 us from 10 us, COMP rises 20, 5, 2, 1, 0.5, 0, -0.5 and -2 ns before the middle of a
+* rising clock edge at the sources, and stays high for 0.9 us, which holds one more rising edge. At
+* slow the timer's bias is still settling at 8 us, and phase 1 is then 5 ns shorter.
 vcomp comp_src 0 pwl(
-+ 0 0 1.00800e-05 0 1.00820e-05 {vdd} 1.09800e-05 {vdd} 1.09820e-05 0 1.20950e-05 0 1.20970e-05 {vdd}
-+ 1.29950e-05 {vdd} 1.29970e-05 0 1.40980e-05 0 1.41000e-05 {vdd} 1.49980e-05 {vdd} 1.50000e-05 0
-+ 1.60990e-05 0 1.61010e-05 {vdd} 1.69990e-05 {vdd} 1.70010e-05 0 1.80995e-05 0 1.81015e-05 {vdd}
-+ 1.89995e-05 {vdd} 1.90015e-05 0 2.01000e-05 0 2.01020e-05 {vdd} 2.10000e-05 {vdd} 2.10020e-05 0
-+ 2.21005e-05 0 2.21025e-05 {vdd} 2.30005e-05 {vdd} 2.30025e-05 0 2.41020e-05 0 2.41040e-05 {vdd}
-+ 2.50020e-05 {vdd} 2.50040e-05 0)
++ 0 0 1.00800e-05 0 1.00820e-05 {vdd} 1.09800e-05 {vdd} 1.09820e-05 0 1.15950e-05 0 1.15970e-05 {vdd}
++ 1.24950e-05 {vdd} 1.24970e-05 0 1.30980e-05 0 1.31000e-05 {vdd} 1.39980e-05 {vdd} 1.40000e-05 0
++ 1.45990e-05 0 1.46010e-05 {vdd} 1.54990e-05 {vdd} 1.55010e-05 0 1.60995e-05 0 1.61015e-05 {vdd}
++ 1.69995e-05 {vdd} 1.70015e-05 0 1.76000e-05 0 1.76020e-05 {vdd} 1.85000e-05 {vdd} 1.85020e-05 0
++ 1.91005e-05 0 1.91025e-05 {vdd} 2.00005e-05 {vdd} 2.00025e-05 0 2.06020e-05 0 2.06040e-05 {vdd}
++ 2.15020e-05 {vdd} 2.15040e-05 0)
 rcomp comp_src comp 1k
 xwire_comp comp 0 cparasitic c=5f
 
@@ -42,7 +43,7 @@ iload vout 0 10u
 .save v(clk) v(comp) v(g2) v(g1b)
 
 .control
-tran 0.2n 26.2u 0 2n
+tran 0.2n 22.2u 0 2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=15

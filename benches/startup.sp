@@ -9,7 +9,7 @@ Gersc start-up from zero, bias generator included, 10 uA load
 * Everything starts at zero, and VIN rises in 1 us.
 .ic v(vout)=0 v(vpin)=0 v(xdut.xpower.ct)=0 v(xdut.xpower.cb)=0
 
-.tran 5n 60u
+.tran 5n 50u
 .control
 save v(vout) v(xdut.xpower.cb)
 run

@@ -1,5 +1,40 @@
 # CPU time of the sign-off
 
+## With the gated clock and the bench's own windows
+
+Three changes bring the CPU time down, and two bring the wall time down further.
+
+- The phase generator's clock buffers switch only during a call (design review, "Review of the gated
+  request clock"). Between calls ngspice then has no clock edge to follow inside the macro, which
+  pays off wherever the output is quiet. Timed side by side on one core each, with the netlists of
+  the sign-off before and after the gate: the 3.3 V check run of slow trim sample 1, 192.3 s against
+  153.3 s; the converter at tt, 2.7 V and 1 uA, 260.6 s against 211.1 s; the converter at tt, 3.0 V
+  and 10 uA, 382.9 s against 374.7 s, where the bursts set the steps.
+- Each trim run ends at the call that closes its last window, and the light load steps when the
+  output comes within 4 mV of the last trip once the heavy window has closed. Bench elements find the
+  calls as the analysis does (Converter and benches failures, "The light window after a load step at
+  a call"). The 3.0 V runs end about 2.8 us sooner, and the check runs no longer wait up to one light
+  period for their first light call.
+- The trim's two check supplies run side by side, and the model's block decks that need nothing from
+  each other run side by side, with the model's whole-converter run beside them. Each run has a
+  folder of its own inside the bench's run folder. This leaves the CPU time as it was and shortens
+  the last runs, which ran alone at the end of the sign-off.
+
+Typical trim sample 1, run side by side with the trim before these changes (ungated netlist, runs one
+after the other), on this machine:
+
+| | Before | After |
+|---|---|---|
+| code, insertions, error | 3, 1, +4.43 mV | 2, 1, -8.09 mV |
+| simulated run lengths | 16.9, 16.9, 34.6 and 48.1 us | 12.6, 13.6, 22.6 and 36.6 us |
+| CPU time | 744 s | 544 s |
+| wall time | 748 s | 385 s |
+
+The code differs by one: the mid-code mean with the gate is 0.9 mV higher (24.60 against 23.74 mV
+above 1.10 V), which crosses a rounding boundary of the code. With the same code and the netlist before
+the gate, the new windows gave the same means as the old ones within 0.1 mV at 3.0 V and at 10 uA, and
+within 0.8 mV at 1 uA (slow sample 1, code 2).
+
 ## With the bent resistors
 
 The bias generator's resistors are now one bent rhigh device each (Bias generator failures, "Compact

@@ -122,3 +122,26 @@ Met while bringing the trim's CPU time down, in local trim runs on the same netl
 - The first early end stopped on a node that the deck did not save. ngspice printed "Error: no such
   node" at every step, never stopped, and the run went on to its planned end with nothing refused.
   Fix: the node is saved, and the trim now refuses a run whose log has an error line.
+
+## The light window after a load step at a call
+
+The trim's check runs now close each window in the deck and step the load once the heavy window has
+closed (CPU time of the sign-off, "With the gated clock").
+
+- The first cut stepped the load at the call that closes the heavy window. That call's burst leaves
+  the output one whole burst above the trip, and the light load then takes exactly one light period
+  to bring the next call: 22 us at 3.3 V before the light window could open. The 3.3 V check of slow
+  sample 1 ran to 56.1 us against 52.6 us for a step at a planned time. Fix: the load steps when the
+  output, falling at the heavy load, comes within 4 mV of the level at which COMP rose in the last
+  call. The first light call then follows 1.7 to 2.1 us after the step (slow sample 1), and the run
+  ends at 41.1 us.
+- The trip level was held on a capacitor that was switched onto the tracking capacitor at each rise
+  of COMP, so the two shared their charge and the held level moved only halfway to each new trip:
+  1.0692 V against a trip at 1.0859 V. The step then never came until the held level had crept up.
+  Fix: an ideal buffer between the two capacitors.
+- With the step close to the trip, the light mean is read earlier after the step than before. A run
+  of slow sample 1 at 2.7 V held on for 90 us gave -6.59 mV for the first light period after the
+  step, then -7.07, -7.28, -7.24, -7.21, -7.42 and -7.61 mV. The first period therefore reads about
+  0.7 mV above the level 20 to 70 us later. The step at a planned time gave -7.31 mV on the same
+  sample, within the spread of the later periods, because its first light call came later after the
+  step. Not mended. It is about 3.5% of the 20 mV limit and moves the light checks, not the heavy ones.
