@@ -300,7 +300,7 @@ def need(values, names, deck):
 
 class Runner:
     """Writes each deck with the sign-off's header and netlist into a folder of its own, runs it and
-    reads its figures. Decks that need nothing from each other run side by side."""
+    reads its figures."""
 
     def __init__(self, folder, header, netlist, vdd, ngspice="ngspice"):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
@@ -367,9 +367,8 @@ def divider(runner):
     return [values[f"ratio_{code}"] for code in range(16)], VOUT_HOLD / values["i_string"]
 
 
-def comparator(runner, ratio, pool):
-    """Offset and trip edge on the slowest droop, quiescent currents, charge of a call, release times.
-    The steps and the noise deck both start from the trip that the slow droop finds, and run together."""
+def comparator(runner, ratio):
+    """Offset and trip edge on the slowest droop, quiescent currents, charge of a call, release times."""
     pbias = runner.vdd - 0.72
     above, below = 5e-3, -6e-3
     guess = VREF / ratio
@@ -405,7 +404,14 @@ def comparator(runner, ratio, pool):
             + STEPS.format(vdd=runner.vdd, stop=stop, high_from=6.5e-6, high_to=7.9e-6, droop=droop_start,
                            window_from=3.9e-6, window_to=10.9e-6, releases=releases))
     names = ["i_high", "t_trip", "q_window"] + [f"release_{index}" for index in range(len(steps))]
-    steps_run = pool.submit(runner.run, "model_comparator_steps", body, "Gersc model: comparator trips and releases")
+    fast = need(runner.run("model_comparator_steps", body, "Gersc model: comparator trips and releases"),
+                names, "model_comparator_steps")
+    first_release = fast["release_0"] + steps[0][0] + 1e-9
+    if not droop_start < fast["t_trip"] < steps[0][0] < first_release < 10.9e-6:
+        raise MeasureError("model_comparator_steps: the trip or the first release fell outside its window")
+    quiet = (slow["i_low"] * (fast["t_trip"] - 3.9e-6) + fast["i_high"] * (first_release - fast["t_trip"])
+             + slow["i_low"] * (10.9e-6 - first_release))
+    release = sorted((overdrive, fast[f"release_{index}"]) for index, (_, overdrive) in enumerate(steps))
 
     # Noise at the DC trip
     source = SERVO.format(trip=trip, decision=runner.vdd - DECISION_BELOW_VIN)
@@ -415,14 +421,6 @@ def comparator(runner, ratio, pool):
     noise = need(runner.run("model_comparator_noise", body, "Gersc model: comparator noise at its trip"),
                  ["vout_dc_trip", "y_op", "i_bias_op", "gain", "noise", "noise_fast"], "model_comparator_noise")
     trip_state(noise, runner.vdd, slow["i_bias"])
-
-    fast = need(steps_run.result(), names, "model_comparator_steps")
-    first_release = fast["release_0"] + steps[0][0] + 1e-9
-    if not droop_start < fast["t_trip"] < steps[0][0] < first_release < 10.9e-6:
-        raise MeasureError("model_comparator_steps: the trip or the first release fell outside its window")
-    quiet = (slow["i_low"] * (fast["t_trip"] - 3.9e-6) + fast["i_high"] * (first_release - fast["t_trip"])
-             + slow["i_low"] * (10.9e-6 - first_release))
-    release = sorted((overdrive, fast[f"release_{index}"]) for index, (_, overdrive) in enumerate(steps))
     return {
         "offset": slow["offset"],
         "i_bias": slow["i_bias"],
@@ -448,13 +446,12 @@ def trip_state(values, vdd, i_bias):
                            f"against {1e9 * i_bias:.1f} nA in the transient run")
 
 
-def parameters(runner, pool):
+def parameters(runner):
     """Every block figure of the model at this corner."""
-    charges_run = pool.submit(stage, runner)
-    capacitances_run = pool.submit(plates, runner)
     ratios, r_string = divider(runner)
-    found = comparator(runner, ratios[8], pool)
-    charges, capacitances = charges_run.result(), capacitances_run.result()
+    found = comparator(runner, ratios[8])
+    charges = stage(runner)
+    capacitances = plates(runner)
     vin = runner.vdd
     swing = vin - 2 * VOUT_HOLD
     settling = ((charges["q_out"] - capacitances["c_top"] * (vin - VOUT_HOLD)
@@ -533,9 +530,11 @@ def main(argv):
         return 2
     runner = Runner(folder, header, netlist, vdd)
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # The whole converter runs beside the block decks, which take a quarter of its time one after
+        # the other. The model bench starts late in the sign-off, and its converter run is what ends it.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
             transistors_run = pool.submit(converter, runner, os.getcwd()) if whole else None
-            found, measured = parameters(runner, pool)
+            found, measured = parameters(runner)
             lines = report(found, measured)
             transistors = transistors_run.result() if whole else None
         if whole:

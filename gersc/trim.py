@@ -248,7 +248,8 @@ def burst_means(path, vdd, loads):
 
 
 class Tester:
-    """Runs transients of the whole converter with this sample's mismatch, each in a folder of its own."""
+    """Runs transients of the whole converter with this sample's mismatch, one at a time and each in a
+    folder of its own."""
 
     def __init__(self, folder, header, netlist, root, ngspice="ngspice"):
         self.folder, self.header, self.netlist, self.root = folder, header, netlist, root
@@ -259,32 +260,14 @@ class Tester:
         return self.measure_loads(vdd, temp, code, (iload,))[0]
 
     def measure_loads(self, vdd, temp, code, loads):
-        return self.measure_together([(vdd, temp, code, loads)])[0]
-
-    def measure_together(self, cases):
-        """Mean output at each load of each case (vdd, temp, code, loads), the cases run side by side.
-        A case whose last window was not complete by the end of its run is run again, longer."""
-        results = {}
-        waiting = list(range(len(cases)))
+        """Mean output at each load in turn, in one run. A run whose last window was not complete by
+        its end is run again, longer."""
         for spares in SPARES:
-            runs = [(index, self._start(*cases[index], spares)) for index in waiting]
-            waiting = []
             try:
-                for index, run in runs:
-                    try:
-                        results[index] = self._finish(*run)
-                    except ShortRun:
-                        if spares == SPARES[-1]:
-                            raise
-                        waiting.append(index)
-            finally:
-                for _, (process, *_) in runs:
-                    if process.poll() is None:
-                        process.kill()
-                        process.wait()
-            if not waiting:
-                break
-        return [results[index] for index in range(len(cases))]
+                return self._finish(*self._start(vdd, temp, code, loads, spares))
+            except ShortRun:
+                if spares == SPARES[-1]:
+                    raise
 
     def _start(self, vdd, temp, code, loads, spares):
         self.runs += 1
@@ -364,8 +347,8 @@ def main():
     tester = Tester(folder, header, netlist, os.getcwd())
     try:
         code, insertions = production_trim(tester)
-        checks = [(vdd, temp, code, CHECK_LOADS) for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD]
-        errors = [value - TARGET for means in tester.measure_together(checks) for value in means]
+        errors = [value - TARGET for temp in CHECK_TEMPS[corner] for vdd in CHECK_VDD
+                  for value in tester.measure_loads(vdd, temp, code, CHECK_LOADS)]
         error = worst(errors)
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)

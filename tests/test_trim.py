@@ -143,8 +143,7 @@ def test_missing_log_is_refused(tmp_path):
 class FinishedRun:
     """A stand-in for ngspice that has already exited."""
 
-    def poll(self):
-        return 0
+    returncode = 0
 
 
 def test_short_run_is_repeated_longer_once(monkeypatch):
@@ -164,26 +163,6 @@ def test_short_run_is_repeated_longer_once(monkeypatch):
     tester = trim.Tester("folder", "header", "netlist", "root")
     assert tester.measure(3.0, 27, 1e-6, 8) == 1.1
     assert tried == list(trim.SPARES)
-
-
-def test_cases_run_together_and_only_the_short_one_again(monkeypatch):
-    started = []
-
-    def fake_start(self, vdd, temp, code, loads, spares):
-        started.append((vdd, spares))
-        return FinishedRun(), "folder", f"trim{len(started):02d}", vdd, loads
-
-    def fake_finish(self, process, folder, name, vdd, loads):
-        if name == "trim02":
-            raise trim.ShortRun("no call starts after the step")
-        return [vdd / 3 + 0.1 * index for index in range(len(loads))]
-
-    monkeypatch.setattr(trim.Tester, "_start", fake_start)
-    monkeypatch.setattr(trim.Tester, "_finish", fake_finish)
-    tester = trim.Tester("folder", "header", "netlist", "root")
-    means = tester.measure_together([(2.7, 0, 8, trim.CHECK_LOADS), (3.3, 0, 8, trim.CHECK_LOADS)])
-    assert means == [pytest.approx([0.9, 1.0]), pytest.approx([1.1, 1.2])]
-    assert started == [(2.7, trim.SPARES[0]), (3.3, trim.SPARES[0]), (3.3, trim.SPARES[1])]
 
 
 def test_run_still_short_after_the_longer_one_fails(monkeypatch):

@@ -21,7 +21,9 @@ converter that turns a 2.7 to 3.3 V cell into a trimmed 1.10 V rail for a sensor
 A continuous-time comparator watches the divided output against VREF. On a rising clock edge
 the phase generator fires one charge burst if the comparator calls for one: phase 1 puts the
 10 pF flying capacitor in series with the output from VIN for about 100 ns, then phase 2 puts it
-in parallel with the output, which is also the rest state. The bias generator is built from demand,
+in parallel with the output, which is also the rest state. The clock reaches the request latch only
+while COMP or a held request is high, so between calls nothing in the macro switches but the gate
+pair on CLK. The bias generator is built from demand,
 with one leg per consumed rail (Bias Construction, rail kinds): a diode-connected PMOS master for
 PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's cascode rail NCAS.
 
@@ -38,8 +40,9 @@ PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit ae7844b (42 minutes on 8
-cores, 279 CPU-minutes of ngspice analysis), whose verdict for the converter is SIGNOFF PASS. In
+The figures below come from `bash .ci/run` on a clean clone of commit 971d8bc (46 minutes on 8
+cores of a machine that ran the same converter decks 1.85 times slower than in the run of d0cdf20,
+390 CPU-minutes of ngspice analysis), whose verdict for the converter is SIGNOFF PASS. In
 every converter bench the comparator, the bias generator and the divider are their extracted
 layouts, and the phase generator and power stage are schematics with estimated wire loads, so
 signoff reports the rows as met on the schematic. Corners are typical (tt, 3.0 V, 27 C), slow (ss,
@@ -50,41 +53,43 @@ run's figures at each corner and supply, with the curves and the production trim
 | Row | Limit | Figure | Worst case | Margin | Status |
 |---|---|---|---|---|---|
 | Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.1020 V | | 40 mV | met |
-| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0999 to 1.1046 V | fast, 2.7 V | 37 mV | met |
-| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 57.7% | | 2.7 points | met |
-| Efficiency, 3.0 V, 10 uA, core extracted | at least 52% | 52.9% (fast) to 60.2% (slow), 57.7% (tt) | fast | 0.9 points | met |
-| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 33.9% | | -6.1 points | missed |
-| Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.66 uA | | 0.34 uA | met |
+| Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0998 to 1.1046 V | fast, 2.7 V | 37 mV | met |
+| Efficiency, tt, 3.0 V, 10 uA | at least 55% | 57.8% | | 2.8 points | met |
+| Efficiency, 3.0 V, 10 uA, core extracted | at least 52% | 53.2% (fast) to 60.4% (slow), 57.8% (tt) | fast | 1.2 points | met |
+| Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 35.8% | | -4.2 points | missed |
+| Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.56 uA | | 0.44 uA | met |
 | Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 14.9 to 24.7 mV | fast, 3.3 V | 25 mV | met |
-| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 18.0 mV | | 12.0 mV | met |
-| Start-up from zero to within 2%, 10 uA | at most 50 us | 20.0 to 27.8 us | slow | 22 us | met |
+| Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 17.9 mV | | 12.1 mV | met |
+| Start-up from zero to within 2%, 10 uA | at most 50 us | 20.2 to 28.1 us | slow | 22 us | met |
 | Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 7.1 us | slow, 10 us ramp | 2.9 us | met |
-| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -10.2 to +7.7 mV | slow sample 1 | 9.8 mV | met |
+| Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -8.9 to +7.8 mV | slow sample 5 | 11.1 mV | met |
 | Trim insertions, 15 samples | at most 2 | 1 in every sample | | 1 | met |
-| Model against transistors, tt, 3.0 V, 10 uA | within 4 points | -0.17 points | | 3.8 points | met |
-| Model efficiency, 3.0 V, 10 uA (own row) | at least 52% | 52.4% (fast) to 60.4% (slow) | fast | 0.4 points | met |
+| Model against transistors, tt, 3.0 V, 10 uA | within 4 points | -0.16 points | | 3.8 points | met |
+| Model efficiency, 3.0 V, 10 uA (own row) | at least 52% | 52.5% (fast) to 60.6% (slow) | fast | 0.5 points | met |
 | Bursts per call, 2.7 and 3.3 V, 10 uA (own row) | at most 2 | 1 to 2 | every corner, 2.7 V | 0 | met |
 | Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.14 V | fast | 0.09 V | met |
 | Comparator release, 5 mV overdrive (own row) | at most 250 ns | 104 to 224 ns | slow | 26 ns | met |
 | FB settling to 95% of a step (own row) | at most 100 ns | 2.1 to 2.2 ns | fast | 98 ns | met |
-| Phase 1 length (own row) | 80 to 150 ns | 87.0 to 140.3 ns | fast | 7.0 ns | met |
+| Phase 1 length (own row) | 80 to 150 ns | 87.1 to 140.4 ns | fast | 7.1 ns | met |
 | Bias loop overshoot on a step (own row) | at most 10% | under 0.007% | | | met |
+| Request sampling, COMP from 20 ns before to 2 ns after an edge (own rows) | every call 1 or 2 bursts, none outside a call, G2 within 20 ns of an edge, phase 1 at least 80 ns | 2 bursts at most, none lost or stray, 9.2 to 10.5 ns, 86.6 ns shortest | fast | 9.5 ns, 6.6 ns | met |
 
-The four planted faults are caught. The drawn blocks' own configurations pass (comparator, bias
+The five planted faults are caught. The drawn blocks' own configurations pass (comparator, bias
 generator and divider, zero DRC errors, LVS match, rows on their extracted netlists). The efficiency
 steps are in `doc/efficiency.md`. The one open item, the phase-1 timer at the crossings of the
 specification's ranges, is listed with its reason in `signoff/pending`.
 
 `make trim-sweep` ran the production trim on 70 further mismatch samples (30 at tt, 20 at slow and
-20 at fast, seed 7, commit b479ab6 with the bias generator before its redraw). Every one ends within
+20 at fast, seed 7, commit b479ab6 with the bias generator before its redraw, the clock before its
+gate and the trim's runs before the bench closed their windows; not rerun since). Every one ends within
 20 mV in at most two insertions, with errors from -8.7 to +10.6 mV and one sample at slow needing
 the second insertion (`doc/trim_sweep.md`).
 
-The light-load row, a stretch row, stays at 33.9%. A clock that reaches the request latch only while
-COMP or the request is high took it to 35.8% at tt, 2.7 V and 1 uA and the idle current to 0.56 uA,
-with the request still taken cleanly on an edge, but it changes the latch of the plan and was not put
-into the product without a reading of that change (`doc/failures/light_load.md`). The waveform below
-is the typical converter run of the ae7844b run (extracted core, tt, 3.0 V, 10 uA, code 8).
+The phase generator's clock reaches its request latch only while COMP or a held request is high
+(design review, "Review of the gated request clock"). The light-load row, a stretch row, rose from
+33.9% to 35.8% with it and is still missed, and the idle current fell from 0.66 to 0.56 uA
+(`doc/failures/light_load.md`). The waveform below is the typical converter run of the 971d8bc run
+(extracted core, tt, 3.0 V, 10 uA, code 8).
 
 ![VOUT, COMP and G2 at the typical corner](doc/converter_tt_3v0_10ua.png)
 
@@ -102,14 +107,13 @@ corner (`doc/model_efficiency.png`).
 
 | 3.0 V, 10 uA, core extracted | slow | tt | fast |
 |---|---|---|---|
-| model | 60.4% | 57.5% | 52.4% |
-| transistors | 60.2% | 57.7% | 52.9% |
+| model | 60.6% | 57.7% | 52.5% |
+| transistors | 60.4% | 57.8% | 53.2% |
 
-Both lines come from the clean-clone CI run of ae7844b (`model_blocks` and `efficiency_extracted`),
-whose model bench gave a difference of -0.17 points at tt. The runs of be98c2d, before the bias
-generator was redrawn, and of ea22ce4, with its first compact cut, gave the same figures to the digits
-shown. At 2.7 and 3.3 V the model's curves are
-compared with the converter runs of be98c2d in `doc/model.md`.
+Both lines come from the clean-clone CI run of 971d8bc (`model_blocks` and `efficiency_extracted`),
+whose model bench gave a difference of -0.16 points at tt. Before the clock gate, the run of ae7844b
+gave 60.4%, 57.5% and 52.4% for the model and 60.2%, 57.7% and 52.9% for the transistors. At 2.7 and
+3.3 V the model's curves are compared with the converter runs of be98c2d in `doc/model.md`.
 
 The comparator's noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the model takes `.noise` at the comparator's DC trip, integrated over the
@@ -159,13 +163,16 @@ outside CI (results in `doc/crossings.md`). `make model-curves` runs the model's
 every corner and supply, outside CI, and draws `doc/model_efficiency.png`. `make plot` and
 `make datasheet-curves` draw the datasheet's other curves from the last sign-off. `make trim-sweep` runs
 the production trim on 30 mismatch samples at tt and 20 each at slow and fast with a seed of its own,
-outside CI (about an hour on 8 cores), and writes every sample to `doc/trim_sweep.md`. With the model
-benches, clean-clone runs of `.ci/run` took 25.8, 30.3 and 26.6 minutes on 8 cores. With the compact
-bias generator's first cut, whose extraction held 98 rhigh units, the runs of ea22ce4 and 96671e0
-took 41 and 33.5 minutes (259 and 215 CPU-minutes). With each of its resistors one bent device, a whole
-converter run takes a quarter less CPU time, and the runs of d0cdf20 and ae7844b took 34.7 and 42.1
-minutes (220 and 279 CPU-minutes) with the same figures in every row, the second on a machine that
-ran the same decks 27% slower. The aim of 30 minutes is missed on this machine (`doc/cputime.md`).
+outside CI (about an hour on 8 cores), and writes every sample to `doc/trim_sweep.md`.
+
+CI aims at 30 minutes. The clean-clone runs of d0cdf20 and ae7844b took 34.7 and 42.1 minutes
+(220 and 279 CPU-minutes) with the same figures in every row, and the run of df1ebae on the CI machine
+took 34.6 minutes. The clock gate and the trim runs that end at the call closing their last window
+took a typical trim sample from 744 to 544 s of CPU, both trims run at the same time on one machine.
+The run of 971d8bc took 45.7 minutes here (390 CPU-minutes), on a machine that ran the unchanged
+converter decks 1.85 times slower than in the run of d0cdf20, with each trim sample's two checks run
+side by side, which this machine turned out to punish (`doc/cputime.md`). They now run one after the
+other. Whether the aim is met is not shown by a run on this machine.
 
 ## Tools
 
@@ -178,10 +185,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 
 The macro has no synthesised logic: the phase generator's latch, timer and gates are hv
 transistors, and the trim code comes in on static pins. There is therefore no logic bench, no
-OpenROAD flow and no logic fault. The planted faults are three in circuits (the bias generator's
-start-up capacitor tied to ground, a dead-time slip in the phase generator, and a top switch drawn
+OpenROAD flow and no logic fault. The planted faults are four in circuits (the bias generator's
+start-up capacitor tied to ground, a dead-time slip in the phase generator, a top switch drawn
 ten times wide, which moves the model's drive and plate charge and fails the model's own efficiency
-row) and one in the layout (the PBIAS track moved beside the precharge node without its shield).
+row, and a clock gate that takes the held request in place of COMP, which loses every sampled call)
+and one in the layout (the PBIAS track moved beside the precharge node without its shield).
 
 ## Files
 

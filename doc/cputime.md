@@ -2,7 +2,7 @@
 
 ## With the gated clock and the bench's own windows
 
-Three changes bring the CPU time down, and two bring the wall time down further.
+Two changes bring the CPU time down.
 
 - The phase generator's clock buffers switch only during a call (design review, "Review of the gated
   request clock"). Between calls ngspice then has no clock edge to follow inside the macro, which
@@ -15,25 +15,51 @@ Three changes bring the CPU time down, and two bring the wall time down further.
   calls as the analysis does (Converter and benches failures, "The light window after a load step at
   a call"). The 3.0 V runs end about 2.8 us sooner, and the check runs no longer wait up to one light
   period for their first light call.
-- The trim's two check supplies run side by side, and the model's block decks that need nothing from
-  each other run side by side, with the model's whole-converter run beside them. Each run has a
-  folder of its own inside the bench's run folder. This leaves the CPU time as it was and shortens
-  the last runs, which ran alone at the end of the sign-off.
 
-Typical trim sample 1, run side by side with the trim before these changes (ungated netlist, runs one
-after the other), on this machine:
+Typical trim sample 1, run at the same time as the trim before these changes on one machine (ungated
+netlist, runs one after the other):
 
 | | Before | After |
 |---|---|---|
 | code, insertions, error | 3, 1, +4.43 mV | 2, 1, -8.09 mV |
 | simulated run lengths | 16.9, 16.9, 34.6 and 48.1 us | 12.6, 13.6, 22.6 and 36.6 us |
 | CPU time | 744 s | 544 s |
-| wall time | 748 s | 385 s |
 
 The code differs by one: the mid-code mean with the gate is 0.9 mV higher (24.60 against 23.74 mV
 above 1.10 V), which crosses a rounding boundary of the code. With the same code and the netlist before
 the gate, the new windows gave the same means as the old ones within 0.1 mV at 3.0 V and at 10 uA, and
 within 0.8 mV at 1 uA (slow sample 1, code 2).
+
+The start-up run ends at 50 us instead of 60 us. Cut at 50 us, the runs of the CI run of b27db87 give
+start-up times of 23.11, 28.14 and 20.17 us at tt, slow and fast against 23.16, 27.80 and 20.00 us,
+and a final output up to 2.6 mV away, which moves the 2% band (22 mV) by an eighth of its width.
+
+### Runs side by side, tried and withdrawn
+
+The trim's two check supplies ran side by side in each sample, and the model's block decks beside
+each other, to shorten the last runs of the sign-off. Clean-clone runs of `.ci/run`:
+
+| Commit | Minutes | CPU-minutes | Trim CPU s | Converter CPU s | Verdict of the converter |
+|---|---|---|---|---|---|
+| b27db87 | 46.4 | 376 | 12,313 | 3,823 | PASS |
+| 971d8bc (start-up at 50 us, configurations side by side) | 45.7 | 390 | 12,566 | 4,169 | PASS |
+
+The converter's eight decks, whose circuits barely changed, took 1.70 and 1.85 times the CPU time of
+the run of d0cdf20, so this machine was that much slower on those days. The trim took 3.2 and 3.0
+times the converter's CPU time, against 3.1 times in the run of d0cdf20, where the side-by-side test
+above leads one to expect about 2.3. Twelve copies of one 2.7 V check run started together on the idle machine
+took 230.7 s of CPU each, and eight took 147.5 s each. More runs than cores therefore cost this machine
+throughput, and the checks ran side by side while every core was taken. The checks now run one after
+the other, and the model bench keeps only its converter run beside its block decks, because it starts
+late in the sign-off and ends it (in the run of 971d8bc it started at 1982 s and ended the spec runs
+at 2566 s).
+
+The three drawn blocks' configurations now run beside the converter's in `.ci/run` (40, 74 and 35 s
+against 17, 35 and 10 s one after the other), which saves the minute they took before the converter's
+started.
+
+Whether the 30 minutes are met on the CI machine is not shown: the run of df1ebae took 34.6 minutes
+there, and no run on this machine was taken at that speed.
 
 ## With the bent resistors
 

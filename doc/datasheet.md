@@ -4,8 +4,8 @@ Gersc is a 2:1 series-parallel switched-capacitor step-down converter for IHP SG
 hard macro. It turns a 2.7 to 3.3 V cell into a trimmed 1.10 V rail for a sensor front end at 1 to
 10 uA. A continuous-time comparator watches the divided output against a 0.6 V reference, and on a
 rising clock edge the phase generator fires one charge burst when the comparator calls for one.
-Between bursts only the clock input and its two buffers switch, so the input current falls with the
-load.
+The clock reaches the request latch only while the comparator calls or a request is held, so between
+calls only the gate pair on the clock input switches, and the input current falls with the load.
 
 The flying capacitor (10 pF of cap_cmim) sits in series with the output from VIN in phase 1 and in
 parallel with it in phase 2, which is also the rest state. Each burst delivers 2 CFLY (VIN - 2 VOUT),
@@ -21,7 +21,7 @@ drivers run from VIN, so the macro starts from the cell alone. Only the divider 
 | VIN | supply | 2.7 to 3.3 V | the cell, which powers every block but the divider string |
 | VSS | ground | 0 V | ground and substrate |
 | VOUT | output | 1.10 V | regulated rail, needs 1 nF of decoupling outside the macro |
-| CLK | input | 0 to VIN | 2 MHz clock into one minimum hv inverter |
+| CLK | input | 0 to VIN | 2 MHz clock into one minimum hv NOR gate (one PMOS and one NMOS gate) |
 | VREF | input | 0.6 V | reference, one hv MOS gate |
 | TRIM0..TRIM3 | input | 0 to VIN, static | binary trim code, TRIM3 the most significant bit, code 8 at mid-code |
 
@@ -45,9 +45,11 @@ netlists that `make netlist` writes.
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit ae7844b (`bash .ci/run`, SIGNOFF
-PASS), unless its row names another run. The run of d0cdf20, with the same circuits and layouts, gave
-the same figures. In those runs the comparator, bias generator and divider
+Every figure below comes from the clean-clone CI run of commit 971d8bc (`bash .ci/run`, SIGNOFF
+PASS), unless its row names another run. The run of b27db87, with the same circuits and layouts, a
+start-up run 10 us longer and the sampled calls 2 us apart, gave the same figures except the start-up
+times (27.8, 23.2 and 20.0 us) and the shortest phase 1 of the sampled calls at tt (123.1 ns). In
+those runs the comparator, bias generator and divider
 are their extracted layouts and the phase generator and power stage are schematics with estimated
 wire loads, which this page calls "extracted core". The three columns are the slow (ss, 0 C, rhigh
 and MIM worst case), typical (tt, 27 C) and fast (ff, 70 C, best case) corners, and the supply is the
@@ -55,32 +57,34 @@ one the row names. Code 8 and the 1 nF load capacitor apply throughout.
 
 | Parameter | Conditions | Slow | Typ | Fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Mean output | 10 uA, 2.7 V | 1.1011 | 1.1010 | 1.0999 | V | extracted core |
-| Mean output | 10 uA, 3.0 V | 1.1023 | 1.1020 | 1.1007 | V | extracted core |
+| Mean output | 10 uA, 2.7 V | 1.1011 | 1.1009 | 1.0998 | V | extracted core |
+| Mean output | 10 uA, 3.0 V | 1.1023 | 1.1020 | 1.1008 | V | extracted core |
 | Mean output | 10 uA, 3.3 V | 1.1037 | 1.1046 | 1.1030 | V | extracted core |
 | Mean output | 1 uA, 2.7 V | | 1.1054 | | V | extracted core |
-| Error after production trim | 2.7 to 3.3 V, 1 to 10 uA, 5 samples a corner | -10.2 to +4.8 | -5.2 to +7.7 | -5.9 to +7.3 | mV | extracted core |
-| Efficiency | 10 uA, 2.7 V | 65.9 | 62.5 | 56.3 | % | extracted core |
-| Efficiency | 10 uA, 3.0 V | 60.2 | 57.7 | 52.9 | % | extracted core |
-| Efficiency | 10 uA, 3.3 V | 55.6 | 53.5 | 49.2 | % | extracted core |
-| Efficiency | 1 uA, 2.7 V | | 33.9 | | % | extracted core |
-| Efficiency, model | 10 uA, 3.0 V | 60.4 | 57.5 | 52.4 | % | model |
-| Ripple, peak to peak | 10 uA, 2.7 V | 16.2 | 15.6 | 14.9 | mV | extracted core |
-| Ripple, peak to peak | 10 uA, 3.0 V | 24.2 | 18.0 | 19.0 | mV | extracted core |
+| Error after production trim | 2.7 to 3.3 V, 1 to 10 uA, 5 samples a corner | -8.9 to -4.9 | -6.4 to +7.8 | -5.2 to +6.9 | mV | extracted core |
+| Efficiency | 10 uA, 2.7 V | 66.1 | 62.6 | 56.5 | % | extracted core |
+| Efficiency | 10 uA, 3.0 V | 60.4 | 57.8 | 53.2 | % | extracted core |
+| Efficiency | 10 uA, 3.3 V | 56.0 | 54.0 | 49.7 | % | extracted core |
+| Efficiency | 1 uA, 2.7 V | | 35.8 | | % | extracted core |
+| Efficiency, model | 10 uA, 3.0 V | 60.6 | 57.7 | 52.5 | % | model |
+| Ripple, peak to peak | 10 uA, 2.7 V | 16.2 | 15.8 | 14.9 | mV | extracted core |
+| Ripple, peak to peak | 10 uA, 3.0 V | 24.2 | 17.9 | 19.0 | mV | extracted core |
 | Ripple, peak to peak | 10 uA, 3.3 V | 23.1 | 23.7 | 24.7 | mV | extracted core |
 | Ripple, peak to peak | 1 uA, 2.7 V | | 9.9 | | mV | extracted core |
 | Bursts per call, most | 10 uA, 2.7 V | 2 | 2 | 2 | | extracted core |
 | Bursts per call, most | 10 uA, 3.3 V | 1 | 1 | 1 | | extracted core |
-| Start-up from zero to within 2% | 10 uA, corner supply | 27.8 | 23.2 | 20.0 | us | extracted core |
+| Start-up from zero to within 2% | 10 uA, corner supply | 28.1 | 23.1 | 20.2 | us | extracted core |
 | Bias start-up, 10 us VIN ramp | corner supply | 7.1 | 5.5 | 3.5 | us | extracted core |
 | Bottom plate of CFLY, lowest in start-up | 10 uA, corner supply | -0.14 | -0.17 | -0.21 | V | extracted core |
 | Comparator release, 5 mV overdrive | corner supply | 224 | 159 | 104 | ns | extracted comparator |
-| Phase 1 length | corner supply | 140.3 | 122.6 | 87.0 | ns | schematic |
+| Phase 1 length | corner supply | 140.4 | 122.7 | 87.1 | ns | schematic |
 | Dead time, entering and leaving phase 1 | corner supply | 7.8, 8.1 | 7.2, 7.5 | 7.2, 7.6 | ns | schematic |
+| Clock edge to G2, longest, COMP from 20 ns before to 2 ns after the edge | corner supply | 10.5 | 9.4 | 9.2 | ns | schematic |
+| Phase 1, shortest in those calls | corner supply | 137.3 | 123.3 | 86.6 | ns | schematic |
 
 The corner supply is 2.7 V at slow, 3.0 V at tt and 3.3 V at fast. The model row is the model of
 `gersc/model.py` with its parameters from the block decks of the same run. At tt, 3.0 V and 10 uA
-the model bench of that run put the model 0.17 points below the transistors.
+the model bench of that run put the model 0.16 points below the transistors.
 
 | Block | Area | Source |
 |---|---|---|

@@ -41,13 +41,31 @@ with one burst at slow and fast is a request that came too close to its edge and
 next one, with COMP gone before a third edge.
 
 The request is sampled cleanly, but the row stays at 35.8%. The attempt was not put into the
-product. It changes how the request latch of Gersc architecture (Firing) is clocked, and no reading of that
-change before its design could be arranged in this round, so the gate and its bench wait for that review. The netlist edit and the sampling
-bench were kept on a branch of their own, which was lost with the machine that held it, so neither is
-in the repository; the description above is what is left of them.
+product then, because it changes how the request latch of Gersc architecture (Firing) is clocked and
+no reading of that change before its design could be arranged in that round. Its netlist edit and
+sampling bench were lost with the machine that held them.
+
+## Attempt 2: the gate in the product
+
+The change was read before it was designed (design review, "Review of the gated request clock"), and
+the phase generator's schematic now carries it: ENB = NOR(COMP, M) and CLKB = NOR(CLK, ENB), six
+devices and a 2 fF wire estimate on ENB. The NAND that starts phase 1 keeps its two inputs, because
+the raw CLK that attempt 1 added to it lengthened phase 1 by 3 ns (finding G1). The bench
+`request_sampling` and its rows guard the sampling at every corner.
+
+| Figure | before, CI run of ae7844b | gate, CI run of 971d8bc |
+|---|---|---|
+| efficiency, tt, 2.7 V, 1 uA | 33.9% | 35.8% |
+| efficiency, tt, 3.0 V, 10 uA | 57.7% | 57.8% |
+| efficiency, 3.0 V, 10 uA, slow and fast | 60.2%, 52.9% | 60.4%, 53.2% |
+| idle current, tt, 3.3 V | 0.66 uA | 0.56 uA |
+| phase generator between calls, tt, 3.0 V (phases bench) | 86.4 nA (attempt 1's bench) | 0.76 nA |
+
+The stretch row is still missed.
 
 ## What is left
 
 The comparator's static current is the largest term. Holding its first two stages at a low bias
 between calls and raising it only around each burst (the route named in Gersc design review of the plan, finding R9)
-would remove about half of the 1.11 uW, enough with the gated clock for 40%.
+would remove about half of the 1.11 uW, enough with the gated clock for 40%. It changes the
+comparator of the plan and needs a reading of its own before it is designed.
