@@ -468,7 +468,9 @@ The gate is guarded by the ``request_sampling`` bench: eight calls of 0.9 us wit
 20 ns before to 2 ns after a rising clock edge, at every corner. Its rows hold every call to at least
 one burst and at most two, no burst outside a call, every burst within 20 ns of a rising clock edge,
 and phase 1 at least 80 ns. The planted fault ``enable_ignores_comp`` (the enable takes M on both
-inputs) loses every call.
+inputs) loses every call. After the review, one no-load run outside CI (fast, 2.7 V) stopped in
+ngspice at CLKI, and the stack node CLKB_P now carries a 1 fF wire estimate (phase generator
+failure notes).
 
 Logic
 -----

@@ -99,16 +99,18 @@ crecent recent 0 1p
 brecent recent 0 i = 1e-6 * min(1, max(v(recent), 0) / 0.05)
 bcall callstart 0 v = v(burst) * (v(recent) < 0.4)
 .model swrecent sw vt=0.5 vh=0.1 ron=20k roff=1e15
-
-* FIRST WINDOW, from the first call after {settle:.2e} s
-bfirstarm firstarmon 0 v = v(callstart) * (time > {settle:.3e})
-sfirstarm firstarmed one firstarmon 0 swhold
-cfirstarm firstarmed 0 1p
-bfirstramp 0 firstramp i = 1e-6 * (v(firstarmed) > 0.5)
-cfirstramp firstramp 0 1p
-bfirstdone firstdoneon 0 v = v(callstart) * (v(firstramp) > {first_us:.3f})
-sfirstdone firstdone one firstdoneon 0 swhold
-cfirstdone firstdone 0 1p
+"""
+# Each window latches ARMED at the first call that its condition lets through, counts from it on RAMP,
+# and latches DONE at the first call one window length later.
+WINDOW = """
+b{name}arm {name}armon 0 v = v(callstart) * ({condition})
+s{name}arm {name}armed one {name}armon 0 swhold
+c{name}arm {name}armed 0 1p
+b{name}ramp 0 {name}ramp i = 1e-6 * (v({name}armed) > 0.5)
+c{name}ramp {name}ramp 0 1p
+b{name}done {name}doneon 0 v = v(callstart) * (v({name}ramp) > {length_us:.3f})
+s{name}done {name}done one {name}doneon 0 swhold
+c{name}done {name}done 0 1p
 """
 # A step at a call would leave the output one whole burst above the trip, and the light load then takes
 # a whole light period to bring the first call. The bench steps instead when the output, falling at the
@@ -133,14 +135,6 @@ cstep stepped 0 1p
 * SECOND WINDOW, from the first call {arm_us:.1f} us or more after the step
 bstepramp 0 stepramp i = 1e-6 * (v(stepped) > 0.5)
 cstepramp stepramp 0 1p
-blightarm lightarmon 0 v = v(callstart) * (v(stepramp) > {arm_us:.3f})
-slightarm lightarmed one lightarmon 0 swhold
-clightarm lightarmed 0 1p
-blightramp 0 lightramp i = 1e-6 * (v(lightarmed) > 0.5)
-clightramp lightramp 0 1p
-blightdone lightdoneon 0 v = v(callstart) * (v(lightramp) > {light_us:.3f})
-slightdone lightdone one lightdoneon 0 swhold
-clightdone lightdone 0 1p
 """
 
 
@@ -274,12 +268,15 @@ class Tester:
         name = f"trim{self.runs:02d}"
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
-        windows = WINDOWS.format(half=vdd / 2, settle=SETTLE, first_us=1e6 * window_length(vdd, loads[0]))
+        windows = WINDOWS.format(half=vdd / 2) + f"\n* FIRST WINDOW, from the first call after {SETTLE:.2e} s"
+        windows += WINDOW.format(name="first", condition=f"time > {SETTLE:.3e}",
+                                 length_us=1e6 * window_length(vdd, loads[0]))
         saved = ["firstdone"]
         if len(loads) > 1:
             windows += LIGHT_WINDOW.format(half=vdd / 2, extra=loads[0] - loads[1], above=STEP_ABOVE_TRIP,
-                                           above_mv=1e3 * STEP_ABOVE_TRIP, arm_us=1e6 * LIGHT_ARM,
-                                           light_us=1e6 * window_length(vdd, loads[1]))
+                                           above_mv=1e3 * STEP_ABOVE_TRIP, arm_us=1e6 * LIGHT_ARM)
+            windows += WINDOW.format(name="light", condition=f"v(stepramp) > {1e6 * LIGHT_ARM:.3f}",
+                                     length_us=1e6 * window_length(vdd, loads[1]))
             saved += ["stepped", "lightdone"]
         ratio = nominal_ratio(code)
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist, root=self.root, temp=temp,

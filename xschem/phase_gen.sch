@@ -13,7 +13,7 @@ T {minimum, CLKB switches
 only during a call} 200 94 0 0 0.2 0.2 {}
 T {minimum, on the VIN side so
 that CLK draws nothing from VIN
-between calls} 200 -86 0 0 0.2 0.2 {}
+between calls} 200 -116 0 0 0.2 0.2 {}
 T {minimum, holds CLKB low
 between calls} 200 194 0 0 0.2 0.2 {}
 T {CLOCK GATE} -40 270 0 0 0.4 0.4 {}
@@ -23,6 +23,9 @@ T {minimum} 560 534 0 0 0.2 0.2 {}
 T {minimum} 800 534 0 0 0.2 0.2 {}
 T {gates of both
 clock buffers} 2240 2985 0 0 0.2 0.2 {}
+T {stack node, which has no
+junction area in the schematic;
+ngspice stopped at it without} 2540 2985 0 0 0.2 0.2 {}
 T {buffers CLK, whose
 1 kohm source must
 see one gate only} 560 -26 0 0 0.2 0.2 {}
@@ -659,3 +662,6 @@ C {gnd.sym} 120 250 0 0 {name=l251 lab=VSS global=false}
 C {sg13g2_pr/cap_cpara.sym} 2160 3010 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2160 2980 0 0 {name=l259 lab=ENB}
 C {gnd.sym} 2160 3040 0 0 {name=l260 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 2460 3010 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2460 2980 0 0 {name=l261 lab=CLKB_P}
+C {gnd.sym} 2460 3040 0 0 {name=l262 lab=VSS global=false}

@@ -96,25 +96,24 @@ the model bench of that run put the model 0.16 points below the transistors.
 ## Curves
 
 Efficiency against load at the three supplies and corners, from the model with its parameters measured
-by `make model-curves` on commit ea22ce4, with the converter runs of the CI run of ea22ce4 as circles
-(extracted core). That commit had the bias generator's first compact cut, whose converter runs differ
-from those of ae7844b by at most 0.3 points (fast, 2.7 V: 56.6% against 56.3%):
+by `make model-curves` on commit bdcf94f, with the converter runs of the CI run of 971d8bc as circles
+(extracted core, same netlists):
 
 ![Efficiency against load](model_efficiency.png)
 
-The output in regulation at tt, 3.0 V and 10 uA, converter bench of the CI run of ae7844b:
+The output in regulation at tt, 3.0 V and 10 uA, converter bench of the CI run of 971d8bc:
 
 ![VOUT, COMP and G2 in regulation](converter_tt_3v0_10ua.png)
 
 Start-up from zero with the bias generator at tt, 3.0 V and 10 uA, startup bench of the same run. The
-output settles within 2% in 23.2 us:
+output settles within 2% in 23.1 us:
 
 ![Start-up from zero](startup_tt.png)
 
 Mean output against trim code at tt and 10 uA. The line is the model at 3.0 V from the block decks of
-the CI run of ea22ce4, and the circles are converter runs at codes 0, 8 and 15 on commit 23f1b79. The
-model sits 1 to 4 mV above the transistors, and its step is 4.93 mV a code against 4.67 mV. The
-difference has not been traced:
+the CI run of 971d8bc, and the circles are converter runs at codes 0, 8 and 15 on commit bdcf94f
+(`make datasheet-curves`, its converter runs at 6 jobs). The model sits 1 to 4 mV above the
+transistors, and its step is 4.93 mV a code against 4.67 mV. The difference has not been traced:
 
 ![Mean output against trim code](trim_codes.png)
 
@@ -122,13 +121,12 @@ difference has not been traced:
 
 The four TRIM pins select one of 16 taps of the divider string. Code 8 is mid-code, and each code
 was designed to move the output by 5 mV. The converter bench at tt and 10 uA, run at codes 0, 8 and 15
-on commit 23f1b79 (core extracted, bias generator before its redraw, which moved the mean output by
-under 0.1 mV), gives:
+on commit bdcf94f (core extracted), gives:
 
 | Supply | Code 0 | Code 8 | Code 15 | Reach | Mean step |
 |---|---|---|---|---|---|
-| 2.7 V | 1.0651 V | 1.1010 V | 1.1341 V | -35.9 to +33.1 mV | 4.60 mV |
-| 3.0 V | 1.0657 V | 1.1020 V | 1.1357 V | -36.4 to +33.7 mV | 4.67 mV |
+| 2.7 V | 1.0652 V | 1.1009 V | 1.1341 V | -35.7 to +33.2 mV | 4.59 mV |
+| 3.0 V | 1.0657 V | 1.1020 V | 1.1357 V | -36.3 to +33.7 mV | 4.67 mV |
 | 3.3 V | 1.0684 V | 1.1046 V | 1.1368 V | -36.2 to +32.2 mV | 4.56 mV |
 
 The step is smaller than designed because the mean sits about half a ripple above the comparator's
@@ -137,7 +135,8 @@ threshold, and the ripple grows as the output falls: 25.7 mV at code 0 against 1
 most the converter can deliver at that supply.
 
 `make trim-sweep` ran the production trim below on 70 mismatch samples that CI never runs (seed 7,
-commit b479ab6, bias generator before its redraw). Every sample ends within 20 mV over 2.7 to 3.3 V and
+commit b479ab6, with the bias generator before its redraw, the clock before its gate and the trim's
+check runs before the bench closed their windows; not rerun since). Every sample ends within 20 mV over 2.7 to 3.3 V and
 1 to 10 uA, and one needs a second insertion. The page `doc/trim_sweep.md` lists each sample.
 
 | Corner | Samples | Within 20 mV in at most 2 insertions | Second insertion | Worst error | Codes chosen |

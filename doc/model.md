@@ -27,7 +27,7 @@ losses:
 | top plate | f_b C_top (VIN - VOUT)^2 |
 | bottom plate | f_b C_bottom VOUT^2 |
 | drive | VIN f_b Q_drive |
-| clock buffers, every edge | VIN f_clk Q_clock |
+| clock input between calls, every edge | VIN f_clk Q_clock |
 | bias generator | VIN I_bias |
 | comparator | VIN (I_comp + f_call Q_call) |
 | divider string | VOUT^2 / R_string |
@@ -35,7 +35,9 @@ losses:
 I_comp is the comparator's current with COMP low, moved towards its current with COMP high for the
 share of time that a call keeps COMP high. Q_call is the comparator's charge above its quiescent
 current over one trip on the 10 uA droop and one release at 5 mV overdrive, plus the crowbar of the
-request latch's input on both COMP edges.
+request latch's input and the clock gate's switching on both COMP edges. The clock reaches the
+phase generator's buffers only while a call is made or held, so Q_clock is what the gate draws
+between calls (0.34 fC a period at tt), and the buffers' charge during a call falls into Q_drive.
 
 The output sits at the comparator's threshold (VREF + offset) / ratio(code). After the trip it droops
 at (I_load + I_string) / 1 nF until the burst has landed, half a clock period plus 220 ns on average,
@@ -61,20 +63,21 @@ within 0.3% at every corner (`model_blocks` in the clean-clone CI run of be98c2d
 
 ## Agreement with the transistors
 
-The transistor figures below come from the clean-clone CI run of commit be98c2d (`bash .ci/run`,
+The transistor figures below come from the clean-clone CI run of commit 971d8bc (`bash .ci/run`,
 converter and efficiency benches, phase generator and power stage as schematics, core extracted).
 The model's at 3.0 V come from `model_blocks` in the same run, those at 2.7 and 3.3 V from
-`make model-curves` on the same netlists.
+`make model-curves` on commit bdcf94f, with the same netlists.
 
 | 10 uA | slow | tt | fast |
 |---|---|---|---|
-| 2.7 V, model / transistors | 64.6% / 65.9% | 61.4% / 62.5% | 55.3% / 56.3% |
-| 3.0 V, model / transistors | 60.4% / 60.2% | 57.5% / 57.7% | 52.4% / 52.9% |
-| 3.3 V, model / transistors | 55.6% / 55.6% | 53.1% / 53.5% | 48.6% / 49.2% |
-| 3.0 V, input power, model / transistors | 18.30 / 17.83 uW | 19.20 / 19.20 uW | 21.04 / 20.73 uW |
+| 2.7 V, model / transistors | 64.4% / 66.1% | 61.2% / 62.6% | 55.0% / 56.5% |
+| 3.0 V, model / transistors | 60.6% / 60.4% | 57.7% / 57.8% | 52.5% / 53.2% |
+| 3.3 V, model / transistors | 56.1% / 56.0% | 53.5% / 54.0% | 48.9% / 49.7% |
+| 3.0 V, input power, model / transistors | 18.23 / 17.76 uW | 19.14 / 19.15 uW | 21.00 / 20.61 uW |
 
-At tt, 2.7 V and 1 uA the model gives 33.8% against 33.9%. Every point lies within 1.4 points, and
-the model reads low at 2.7 V by 1.0 to 1.3 points. The transistors' figure itself moves by up to
+At tt, 2.7 V and 1 uA the model gives 35.6% against 35.8%. Every point lies within 1.7 points, and
+the model reads low at 2.7 V by 1.4 to 1.7 points. Before the clock gate (CI run of be98c2d) the
+points lay within 1.4 points, with 33.8% against 33.9% at 1 uA. The transistors' figure itself moves by up to
 about 0.8 point with the window, because the energy on the decoupling at the window's ends counts as
 delivered and the output at a burst start varies by up to 5 mV with the call's phase against the
 clock.
@@ -87,17 +90,22 @@ half a clock period on average before the burst lands, while the converter trips
 a little earlier in the period. At 2.7 V the model gives one burst a call where the converter takes
 two, because it knows only the release after a step and not the slow trip that precedes it.
 
-The losses at tt, 3.0 V, 10 uA (model, same run):
+The losses at tt, 3.0 V, 10 uA (model, `model_blocks` of the CI run of be98c2d before the clock
+gate, and of 971d8bc with it):
 
-| Term | Power |
-|---|---|
-| charge sharing | 4.01 uW |
-| comparator | 1.79 uW |
-| drive | 1.57 uW |
-| bias generator | 0.28 uW |
-| clock buffers | 0.26 uW |
-| divider string | 0.11 uW |
-| top and bottom plates | 0.14 uW |
+| Term | Before the gate | With the gate |
+|---|---|---|
+| charge sharing | 4.01 uW | 4.01 uW |
+| comparator | 1.79 uW | 1.90 uW |
+| drive | 1.57 uW | 1.66 uW |
+| bias generator | 0.28 uW | 0.28 uW |
+| clock input and buffers between calls | 0.26 uW | 0.002 uW |
+| divider string | 0.11 uW | 0.11 uW |
+| top and bottom plates | 0.14 uW | 0.14 uW |
+
+The gate moves about 0.1 uW of the clock's charge into each call, where the buffers still switch
+(drive) and the enable opens and closes (comparator, through Q_call), and removes the rest. With it
+the model bench of the CI run of 971d8bc gives a difference of -0.16 points at tt, 3.0 V and 10 uA.
 
 `doc/model_efficiency.png` shows efficiency against load from 1 to 10 uA at 2.7, 3.0 and 3.3 V at
 each corner (`make model-curves`), with the converter runs of that CI run as circles.

@@ -83,3 +83,14 @@
   gave 125.83 ns.
 - The third series NMOS and the PMOS on P1B were the cause: without them phase 1 is 122.69 ns. They
   were removed. CLKI rises without a clock edge only when the enable closes, which needs M low first.
+
+## ngspice stopped at CLKI with the gate
+
+- The no-load bench at fast and 2.7 V (outside CI, for the datasheet's idle current) stopped at
+  18.1 us with "timestep too small" at CLKI, on the rising clock edge of a latched request, with
+  every node of the latch and gate at a clean level just before. The phase generator before the gate
+  ran through the same deck, and so did the gated one with 1 fF on CLKB_P.
+- CLKB_P is the node between the enable's PMOS and the CLK PMOS of the NOR on CLKB. The schematic's
+  devices carry no junction area, so such a stack node has only overlap capacitance. A 1 fF wire
+  estimate, about the diffusion and wire that a drawn stack has there, is now on CLKB_P. The other
+  stack nodes of the block carry none, and none of them has stopped a run.
