@@ -40,9 +40,9 @@ PBIAS and a diode-connected NMOS on an rhigh floor resistor for the comparator's
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 971d8bc (46 minutes on 8
-cores of a machine that ran the same converter decks 1.85 times slower than in the run of d0cdf20,
-390 CPU-minutes of ngspice analysis), whose verdict for the converter is SIGNOFF PASS. In
+The figures below come from `bash .ci/run` on a clean clone of commit 8dc0142 (44 minutes on 8
+cores of a machine that ran the same converter decks 1.65 times slower than in the run of d0cdf20,
+296 CPU-minutes of ngspice analysis), whose verdict for the converter is SIGNOFF PASS. In
 every converter bench the comparator, the bias generator and the divider are their extracted
 layouts, and the phase generator and power stage are schematics with estimated wire loads, so
 signoff reports the rows as met on the schematic. Corners are typical (tt, 3.0 V, 27 C), slow (ss,
@@ -55,7 +55,7 @@ run's figures at each corner and supply, with the curves and the production trim
 | Mean output at mid-code, tt, 3.0 V, 10 uA | 1.0625 to 1.1425 V | 1.1020 V | | 40 mV | met |
 | Mean output at mid-code, every corner, 2.7 and 3.3 V, 10 uA | 1.0625 to 1.1425 V | 1.0998 to 1.1046 V | fast, 2.7 V | 37 mV | met |
 | Efficiency, tt, 3.0 V, 10 uA | at least 55% | 57.8% | | 2.8 points | met |
-| Efficiency, 3.0 V, 10 uA, core extracted | at least 52% | 53.2% (fast) to 60.4% (slow), 57.8% (tt) | fast | 1.2 points | met |
+| Efficiency, 3.0 V, 10 uA, core extracted | at least 52% | 53.1% (fast) to 60.4% (slow), 57.8% (tt) | fast | 1.1 points | met |
 | Efficiency, tt, 2.7 V, 1 uA (stretch) | at least 40% | 35.8% | | -4.2 points | missed |
 | Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.56 uA | | 0.44 uA | met |
 | Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 14.9 to 24.7 mV | fast, 3.3 V | 25 mV | met |
@@ -70,7 +70,7 @@ run's figures at each corner and supply, with the curves and the production trim
 | Bottom plate of CFLY during start-up (own row) | at least -0.3 V | -0.21 to -0.14 V | fast | 0.09 V | met |
 | Comparator release, 5 mV overdrive (own row) | at most 250 ns | 104 to 224 ns | slow | 26 ns | met |
 | FB settling to 95% of a step (own row) | at most 100 ns | 2.1 to 2.2 ns | fast | 98 ns | met |
-| Phase 1 length (own row) | 80 to 150 ns | 87.1 to 140.4 ns | fast | 7.1 ns | met |
+| Phase 1 length (own row) | 80 to 150 ns | 87.1 to 140.3 ns | fast | 7.1 ns | met |
 | Bias loop overshoot on a step (own row) | at most 10% | under 0.007% | | | met |
 | Request sampling, COMP from 20 ns before to 2 ns after an edge (own rows) | every call 1 or 2 bursts, none outside a call, G2 within 20 ns of an edge, phase 1 at least 80 ns | 2 bursts at most, none lost or stray, 9.2 to 10.5 ns, 86.6 ns shortest | fast | 9.5 ns, 6.6 ns | met |
 
@@ -108,9 +108,9 @@ corner (`doc/model_efficiency.png`).
 | 3.0 V, 10 uA, core extracted | slow | tt | fast |
 |---|---|---|---|
 | model | 60.6% | 57.7% | 52.5% |
-| transistors | 60.4% | 57.8% | 53.2% |
+| transistors | 60.4% | 57.8% | 53.1% |
 
-Both lines come from the clean-clone CI run of 971d8bc (`model_blocks` and `efficiency_extracted`),
+Both lines come from the clean-clone CI run of 8dc0142 (`model_blocks` and `efficiency_extracted`),
 whose model bench gave a difference of -0.16 points at tt. Before the clock gate, the run of ae7844b
 gave 60.4%, 57.5% and 52.4% for the model and 60.2%, 57.7% and 52.9% for the transistors. At 2.7 and
 3.3 V the model's curves are compared with the converter runs of be98c2d in `doc/model.md`.
@@ -171,8 +171,10 @@ took 34.6 minutes. The clock gate and the trim runs that end at the call closing
 took a typical trim sample from 744 to 544 s of CPU, both trims run at the same time on one machine.
 The run of 971d8bc took 45.7 minutes here (390 CPU-minutes), on a machine that ran the unchanged
 converter decks 1.85 times slower than in the run of d0cdf20, with each trim sample's two checks run
-side by side, which this machine turned out to punish (`doc/cputime.md`). They now run one after the
-other. Whether the aim is met is not shown by a run on this machine.
+side by side, which this machine turned out to punish (`doc/cputime.md`). With the checks one after
+the other, the run of 8dc0142 took 44.0 minutes (296 CPU-minutes, the trim 7,871 s against 12,566 s)
+on the same machine, which then ran the converter decks 1.65 times slower than in the run of d0cdf20.
+Whether the aim is met is not shown by a run on this machine.
 
 ## Tools
 

@@ -43,6 +43,7 @@ each other, to shorten the last runs of the sign-off. Clean-clone runs of `.ci/r
 |---|---|---|---|---|---|
 | b27db87 | 46.4 | 376 | 12,313 | 3,823 | PASS |
 | 971d8bc (start-up at 50 us, configurations side by side) | 45.7 | 390 | 12,566 | 4,169 | PASS |
+| 8dc0142 (checks one after the other) | 44.0 | 296 | 7,871 | 3,724 | PASS |
 
 The converter's eight decks, whose circuits barely changed, took 1.70 and 1.85 times the CPU time of
 the run of d0cdf20, so this machine was that much slower on those days. The trim took 3.2 and 3.0
@@ -52,14 +53,17 @@ took 230.7 s of CPU each, and eight took 147.5 s each. More runs than cores ther
 throughput, and the checks ran side by side while every core was taken. The checks now run one after
 the other, and the model bench keeps only its converter run beside its block decks, because it starts
 late in the sign-off and ends it (in the run of 971d8bc it started at 1982 s and ended the spec runs
-at 2566 s).
+at 2566 s). In the run of 8dc0142 the trim took 2.1 times the converter's CPU time, and the spec runs
+ended at 2335 s.
 
 The three drawn blocks' configurations now run beside the converter's in `.ci/run` (40, 74 and 35 s
 against 17, 35 and 10 s one after the other), which saves the minute they took before the converter's
 started.
 
 Whether the 30 minutes are met on the CI machine is not shown: the run of df1ebae took 34.6 minutes
-there, and no run on this machine was taken at that speed.
+there, and no run on this machine was taken at that speed. Scaled by the converter decks' CPU time
+alone, the 44.0 minutes of 8dc0142 would be about 27 minutes at the speed of the d0cdf20 run, an
+estimate that no run has confirmed.
 
 ## With the bent resistors
 

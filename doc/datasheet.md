@@ -45,10 +45,10 @@ netlists that `make netlist` writes.
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit 971d8bc (`bash .ci/run`, SIGNOFF
-PASS), unless its row names another run. The run of b27db87, with the same circuits and layouts, a
-start-up run 10 us longer and the sampled calls 2 us apart, gave the same figures except the start-up
-times (27.8, 23.2 and 20.0 us) and the shortest phase 1 of the sampled calls at tt (123.1 ns). In
+Every figure below comes from the clean-clone CI run of commit 8dc0142 (`bash .ci/run`, SIGNOFF
+PASS), unless its row names another run. The run of 971d8bc, without the 1 fF wire estimate on the
+clock gate's stack node, gave the same figures within 0.02 points, 0.01 mV and 0.03 ns; that of
+b27db87 also had a start-up run 10 us longer (27.8, 23.2 and 20.0 us). In
 those runs the comparator, bias generator and divider
 are their extracted layouts and the phase generator and power stage are schematics with estimated
 wire loads, which this page calls "extracted core". The three columns are the slow (ss, 0 C, rhigh
@@ -63,7 +63,7 @@ one the row names. Code 8 and the 1 nF load capacitor apply throughout.
 | Mean output | 1 uA, 2.7 V | | 1.1054 | | V | extracted core |
 | Error after production trim | 2.7 to 3.3 V, 1 to 10 uA, 5 samples a corner | -8.9 to -4.9 | -6.4 to +7.8 | -5.2 to +6.9 | mV | extracted core |
 | Efficiency | 10 uA, 2.7 V | 66.1 | 62.6 | 56.5 | % | extracted core |
-| Efficiency | 10 uA, 3.0 V | 60.4 | 57.8 | 53.2 | % | extracted core |
+| Efficiency | 10 uA, 3.0 V | 60.4 | 57.8 | 53.1 | % | extracted core |
 | Efficiency | 10 uA, 3.3 V | 56.0 | 54.0 | 49.7 | % | extracted core |
 | Efficiency | 1 uA, 2.7 V | | 35.8 | | % | extracted core |
 | Efficiency, model | 10 uA, 3.0 V | 60.6 | 57.7 | 52.5 | % | model |
@@ -77,7 +77,7 @@ one the row names. Code 8 and the 1 nF load capacitor apply throughout.
 | Bias start-up, 10 us VIN ramp | corner supply | 7.1 | 5.5 | 3.5 | us | extracted core |
 | Bottom plate of CFLY, lowest in start-up | 10 uA, corner supply | -0.14 | -0.17 | -0.21 | V | extracted core |
 | Comparator release, 5 mV overdrive | corner supply | 224 | 159 | 104 | ns | extracted comparator |
-| Phase 1 length | corner supply | 140.4 | 122.7 | 87.1 | ns | schematic |
+| Phase 1 length | corner supply | 140.3 | 122.7 | 87.1 | ns | schematic |
 | Dead time, entering and leaving phase 1 | corner supply | 7.8, 8.1 | 7.2, 7.5 | 7.2, 7.6 | ns | schematic |
 | Clock edge to G2, longest, COMP from 20 ns before to 2 ns after the edge | corner supply | 10.5 | 9.4 | 9.2 | ns | schematic |
 | Phase 1, shortest in those calls | corner supply | 137.3 | 123.3 | 86.6 | ns | schematic |
@@ -184,14 +184,17 @@ core, code 8):
 
 | Corner | Supply | Input current | Run |
 |---|---|---|---|
-| typical, 27 C | 3.3 V | 0.66 uA | CI run of ae7844b |
-| slow, 0 C | 2.7 V | 0.44 uA | `signoff sim` on commit b21bda6 |
-| fast, 70 C | 3.3 V | 1.11 uA | `signoff sim` on commit b21bda6 |
-| slow, 0 C | 3.3 V | no figure, ngspice stopped at 23.6 us (timestep too small at CLK) | `signoff sim` on commit b21bda6 |
+| typical, 27 C | 3.3 V | 0.56 uA | CI run of 8dc0142 |
+| slow, 0 C | 2.7 V | 0.37 uA | `signoff sim` on commit bdcf94f |
+| slow, 0 C | 3.3 V | no figure: only two bursts in the 450 us run, and two whole periods need three | `signoff sim` on commit bdcf94f |
+| fast, 70 C | 2.7 V | 0.97 uA | `signoff sim` on commit 8dc0142 |
+| fast, 70 C | 3.3 V | 1.002 uA | `signoff sim` on commit bdcf94f |
 
 The specification holds the idle current to 1.0 uA at the typical corner. At the fast corner and
-70 C the macro idles at 1.11 uA, above that limit. Commit b21bda6 has the same circuits and layouts
-as ea22ce4, with the bias generator's first compact cut; at typical both cuts idle at 0.66 uA.
+70 C the macro idles at 1.002 uA at 3.3 V, just above that limit. Before the clock gate the typical corner
+idled at 0.66 uA and the fast one at 1.11 uA. On commit bdcf94f the run at fast and 2.7 V stopped in
+ngspice at 18.1 us; the wire estimate that mended it (phase generator failure notes) adds no
+current at rest.
 
 ## Not characterised
 

@@ -53,11 +53,11 @@ devices and a 2 fF wire estimate on ENB. The NAND that starts phase 1 keeps its 
 the raw CLK that attempt 1 added to it lengthened phase 1 by 3 ns (finding G1). The bench
 `request_sampling` and its rows guard the sampling at every corner.
 
-| Figure | before, CI run of ae7844b | gate, CI run of 971d8bc |
+| Figure | before, CI run of ae7844b | gate, CI run of 8dc0142 |
 |---|---|---|
 | efficiency, tt, 2.7 V, 1 uA | 33.9% | 35.8% |
 | efficiency, tt, 3.0 V, 10 uA | 57.7% | 57.8% |
-| efficiency, 3.0 V, 10 uA, slow and fast | 60.2%, 52.9% | 60.4%, 53.2% |
+| efficiency, 3.0 V, 10 uA, slow and fast | 60.2%, 52.9% | 60.4%, 53.1% |
 | idle current, tt, 3.3 V | 0.66 uA | 0.56 uA |
 | phase generator between calls, tt, 3.0 V (phases bench) | 86.4 nA (attempt 1's bench) | 0.76 nA |
 
