@@ -60,7 +60,7 @@ run's figures at each corner and supply, with the curves and the production trim
 | Idle current, tt, 3.3 V, no load | at most 1.0 uA | 0.56 uA | | 0.44 uA | met |
 | Ripple, every corner, 2.7 and 3.3 V, 10 uA | at most 50 mV | 14.9 to 24.7 mV | fast, 3.3 V | 25 mV | met |
 | Ripple, tt, 3.0 V, 10 uA (stretch) | at most 30 mV | 17.9 mV | | 12.1 mV | met |
-| Start-up from zero to within 2%, 10 uA | at most 50 us | 20.2 to 28.1 us | slow | 22 us | met |
+| Start-up from zero to within 2%, 10 uA, VIN ramped from 0 V in 1 us, timed from the start of the ramp | at most 50 us | 20.2 to 28.1 us | slow | 22 us | met |
 | Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 to 7.1 us | slow, 10 us ramp | 2.9 us | met |
 | Error after trim, 2.7 to 3.3 V, 1 to 10 uA, 15 samples | within 20 mV | -8.9 to +7.8 mV | slow sample 5 | 11.1 mV | met |
 | Trim insertions, 15 samples | at most 2 | 1 in every sample | | 1 | met |
@@ -77,7 +77,8 @@ run's figures at each corner and supply, with the curves and the production trim
 The five planted faults are caught. The drawn blocks' own configurations pass (comparator, bias
 generator and divider, zero DRC errors, LVS match, rows on their extracted netlists). The efficiency
 steps are in `doc/efficiency.md`. The one open item, the phase-1 timer at the crossings of the
-specification's ranges, is listed with its reason in `signoff/pending`.
+specification's ranges and at the fast corner with 2.7 V in, is listed with its reason in
+`signoff/pending`.
 
 `make trim-sweep` ran the production trim on 70 further mismatch samples (30 at tt, 20 at slow and
 20 at fast, seed 7, commit b479ab6 with the bias generator before its redraw, the clock before its

@@ -73,7 +73,7 @@ one the row names. Code 8 and the 1 nF load capacitor apply throughout.
 | Ripple, peak to peak | 1 uA, 2.7 V | | 9.9 | | mV | extracted core |
 | Bursts per call, most | 10 uA, 2.7 V | 2 | 2 | 2 | | extracted core |
 | Bursts per call, most | 10 uA, 3.3 V | 1 | 1 | 1 | | extracted core |
-| Start-up from zero to within 2% | 10 uA, corner supply | 28.1 | 23.1 | 20.2 | us | extracted core |
+| Start-up from zero to within 2% | 10 uA, corner supply, VIN ramped from 0 V in 1 us, timed from the start of the ramp | 28.1 | 23.1 | 20.2 | us | extracted core |
 | Bias start-up, 10 us VIN ramp | corner supply | 7.1 | 5.5 | 3.5 | us | extracted core |
 | Bottom plate of CFLY, lowest in start-up | 10 uA, corner supply | -0.14 | -0.17 | -0.21 | V | extracted core |
 | Comparator release, 5 mV overdrive | corner supply | 224 | 159 | 104 | ns | extracted comparator |
@@ -208,3 +208,5 @@ current at rest.
 - Comparator noise as a waveform. The noise figure is an estimate from `.noise` at the DC trip.
 - The phase-1 timer at the crossings of slow MOS with best-case passives and fast MOS with worst-case
   passives, where it runs 73 and 185 ns against 80 to 150 ns (open item `crossing_phase1_length`).
+  Phase 1 is also shorter than 80 ns at the fast corner (ff, 70 C, best-case passives) with 2.7 V
+  in, where the converter still meets its rows at 2.7 V.

@@ -33,7 +33,7 @@
 
 - The ramp current is a copy of IB, which behaves as a PTAT voltage over rhigh. Over the corners rhigh alone spans 0.68 to 1.33 times its typical value, a ratio of 1.96, while the 80 to 150 ns window allows 1.875. A ramp fed from PBIAS therefore needs a second element that cancels rhigh.
 - A hand fit of C times the ramp height over IB, with the height any mix of VIN, a PTAT voltage and the MOS thresholds and with a MOS gate for C, gives at best a ratio of 1.83 over the three corners and four crossings. A trip level across an rhigh is that best case, with no margin left.
-- We made three attempts, run with the phases bench at the three corners and at the four crossings. Phase 1 in ns, charge at tt:
+- We made three attempts, run with the phases bench at the three corners and at the four crossings (the two at 2.7 V with typical passives). Phase 1 in ns, charge at tt:
 
 | Timer | tt | slow | fast | ss, 2.7 V, 0 C | ff, 2.7 V, 70 C | ss, best-case passives | ff, worst-case passives | q_burst_pc | iq_na |
 |---|---|---|---|---|---|---|---|---|---|
